@@ -1,0 +1,70 @@
+* common-mode loop gain of each integrator at trim codes 0 and 15
+.include spice/integ1.spice
+.include spice/integ2.spice
+.include spice/integ3.spice
+.include spice/orchard_ladder.spice
+.param vdd=1.8
+
+vsupply vdd 0 dc {vdd}
+xdut inp inn outp outn vcm t0 t1 t2 t3 test_en osc_out cmo1 pgate1 cmo2 pgate2 cmo3 pgate3 vdd 0 ladder_core
+
+* inputs from 10 kohm around vcm, 2 pf loads
+ecommon common 0 vcm 0 1
+rinp common inp 10k
+rinn common inn 10k
+cloadp outp 0 2p
+cloadn outn 0 2p
+
+* trim and test pins through 1 kohm
+vtrim0 trim0 0 dc 0
+vtrim1 trim1 0 dc 0
+vtrim2 trim2 0 dc 0
+vtrim3 trim3 0 dc 0
+rtrim0 trim0 t0 1k
+rtrim1 trim1 t1 1k
+rtrim2 trim2 t2 1k
+rtrim3 trim3 t3 1k
+vtest testdrive 0 dc 0
+rtest testdrive test_en 1k
+
+* loop-gain probes between cmo and the load gates
+vprobe1 cmo1 pgate1 dc 0 ac 0
+iprobe1 0 cmo1 dc 0 ac 0
+vprobe2 cmo2 pgate2 dc 0 ac 0
+iprobe2 0 cmo2 dc 0 ac 0
+vprobe3 cmo3 pgate3 dc 0 ac 0
+iprobe3 0 cmo3 dc 0 ac 0
+
+.control
+let high = @vsupply[dc]
+foreach code 0 15
+  if $code = 15
+    alter vtrim0 dc = $&high
+    alter vtrim1 dc = $&high
+    alter vtrim2 dc = $&high
+    alter vtrim3 dc = $&high
+  end
+  foreach loop 1 2 3
+    alter vprobe$loop ac = 1
+    ac dec 20 1 100meg
+    set injected = $curplot
+    alter vprobe$loop ac = 0
+    alter iprobe$loop ac = 1
+    ac dec 20 1 100meg
+    alter iprobe$loop ac = 0
+    let v1 = {$injected}.v(cmo{$loop})
+    let i1 = {$injected}.vprobe{$loop}#branch
+    let v2 = v(cmo{$loop})
+    let i2 = vprobe{$loop}#branch
+    let loopgain = -1/(1-1/(2*(i1*v2-v1*i2)+v1+i2))
+    let magnitude = mag(loopgain)
+    let phase = 180/pi*cph(loopgain)
+    meas ac crossover when magnitude=1 fall=1
+    meas ac margin find phase at=crossover
+    echo integ$loop code $code: crossover_hz = $&crossover
+    echo phase_margin_deg = $&margin
+    destroy all
+  end
+end
+.endc
+.end

@@ -1,0 +1,42 @@
+"""Self-test, trim, then the third harmonic of a 2 kHz, 200 mVpp differential input."""
+
+import sys
+
+import numpy as np
+
+from benches import common
+from ladder import measure, spice
+
+FREQUENCY_HZ = 2e3
+PERIODS = 8
+SETTLE_S = 1.5e-3
+
+
+def main():
+    try:
+        code = common.trimmed_code()["code"]
+        where = common.folder("hd3")
+        stop = SETTLE_S + PERIODS / FREQUENCY_HZ
+        wave = f"sin(0 {{sign}}0.05 {FREQUENCY_HZ:g})"
+        deck = (common.head(f"third harmonic at code {code}") + common.fixture(code, None, input_ac=False, input_wave=wave)
+                + f"""
+.control
+save outp outn
+tran 0.5u {stop:.6g} 0 0.5u
+wrdata distortion.txt v(outp)-v(outn)
+.endc
+.end
+""")
+        spice.run(deck, where, "hd3")
+        time, output = spice.read_table(where / "distortion.txt", 1)
+    except (spice.SimulationError, ValueError) as error:
+        print(f"hd3: {error}", file=sys.stderr)
+        return 1
+    common.say("code", code)
+    common.say("hd3_dbc", measure.hd3_dbc(np.array(time), np.array(output), FREQUENCY_HZ, PERIODS))
+    common.say("fundamental_mv", measure.harmonics(np.array(time), np.array(output), FREQUENCY_HZ, PERIODS)[1] * 1e3)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,26 @@
+"""Self-test, trim, then supply ripple to the differential output, for one mismatch sample."""
+
+import sys
+
+import numpy as np
+
+from benches import common
+from ladder import measure, spice
+
+
+def main():
+    try:
+        code = common.trimmed_code()["code"]
+        run = common.response(code, "psrr", supply_ripple=True)
+    except (spice.SimulationError, ValueError) as error:
+        print(f"psrr: {error}", file=sys.stderr)
+        return 1
+    frequency, gain = run["frequency"], 20 * np.log10(np.abs(run["response"]))
+    common.say("code", code)
+    for name, at in (("psrr_1k_db", 1e3), ("psrr_100k_db", 100e3)):
+        common.say(name, measure.rejection_db(1.0, 10 ** (measure.gain_at(frequency, gain, at) / 20)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,39 @@
+import math
+
+import pytest
+
+from ladder import prototype
+
+
+def test_order_from_the_mask():
+    assert prototype.order() == 3
+
+
+def test_ladder_normalised_to_the_one_db_edge():
+    values = prototype.ladder_values(3)
+    assert values[0] == pytest.approx(0.798355, abs=2e-6)
+    assert values[1] == pytest.approx(1.59671, abs=2e-5)
+    assert values[2] == pytest.approx(0.798355, abs=2e-6)
+
+
+def test_time_constants():
+    design = prototype.design()
+    assert design.tau[0] == pytest.approx(6.353e-6, rel=2e-4)
+    assert design.tau[1] == pytest.approx(12.706e-6, rel=2e-4)
+    assert design.tau[2] == pytest.approx(design.tau[0])
+
+
+def test_design_values():
+    design = prototype.design()
+    assert design.gm == pytest.approx(629.6e-9, rel=1e-3)
+    assert design.c2 == pytest.approx(8.0e-12, rel=1e-3)
+    assert design.c3_less_load == pytest.approx(3.0e-12, rel=1e-3)
+    assert design.capacitance(1, 0) == pytest.approx(0.70 * 4e-12)
+    assert design.capacitance(3, 15) == pytest.approx(1.42 * 4e-12)
+
+
+def test_prototype_meets_its_mask():
+    assert prototype.magnitude_db(20e3, 3) == pytest.approx(-1.0, abs=1e-9)
+    assert prototype.magnitude_db(120e3, 3) < -38
+    assert prototype.pole_radius(3) == pytest.approx(1 / 0.798355 * 1.0, rel=1e-5)
+    assert prototype.epsilon() == pytest.approx(math.sqrt(10 ** 0.1 - 1))
