@@ -46,11 +46,11 @@ foreach code 0 15
   end
   foreach loop 1 2 3
     alter vprobe$loop ac = 1
-    ac dec 20 1 100meg
+    ac dec 20 0.1 100meg
     set injected = $curplot
     alter vprobe$loop ac = 0
     alter iprobe$loop ac = 1
-    ac dec 20 1 100meg
+    ac dec 20 0.1 100meg
     alter iprobe$loop ac = 0
     let v1 = {$injected}.v(cmo{$loop})
     let i1 = {$injected}.vprobe{$loop}#branch
@@ -60,8 +60,15 @@ foreach code 0 15
     let magnitude = mag(loopgain)
     let phase = 180/pi*cph(loopgain)
     meas ac crossover when magnitude=1 fall=1
-    meas ac margin find phase at=crossover
-    echo integ$loop code $code: crossover_hz = $&crossover
+    meas ac crossover_phase find phase at=crossover
+    * with this return ratio a negative-feedback loop starts near 0 degrees, and a loop that starts
+    * elsewhere gets no margin
+    let start = phase[0]
+    let margin = 180 + crossover_phase
+    if abs(start) > 30
+      let margin = -180
+    end
+    echo integ$loop code $code: crossover_hz = $&crossover dc_phase = $&start
     echo phase_margin_deg = $&margin
     destroy all
   end

@@ -15,6 +15,7 @@ COUNTER = ROOT / "build/rtl/osc_counter_cosim.vvp"
 CLOCK_HZ = 1e6
 ENABLE_S = 60e-6
 TEST_STOP_S = 4e-3
+STEP_S = 0.2e-6
 SOURCE_OHM = "10k"
 PIN_OHM = "1k"
 EDGE_S = "10n"
@@ -107,17 +108,17 @@ def link_counter(run_folder):
     place.symlink_to(COUNTER)
 
 
-def test_mode(name):
+def test_mode(name, input_wave=""):
     """Self-test at the test code: the count, and V3 and osc_out around it."""
     from ladder import trim
     where = folder(name)
     link_counter(where)
-    deck = (head(f"self-test at code {trim.TEST_CODE}") + fixture(trim.TEST_CODE, ENABLE_S, input_ac=False) + counter()
+    deck = (head(f"self-test at code {trim.TEST_CODE}") + fixture(trim.TEST_CODE, ENABLE_S, input_ac=False, input_wave=input_wave) + counter()
             + f"""
 .control
 save v(xdut.xcore.v3p) v(xdut.xcore.v3n) v(osc_out) v(test_en) done_a count
 stop when v(done_a) > 0.5
-tran 0.2u {TEST_STOP_S}
+tran {STEP_S} {TEST_STOP_S} 0 {STEP_S}
 let last = length(time) - 1
 let count_final = floor(v(count)[last] + 0.5)
 let done_final = v(done_a)[last]
@@ -127,7 +128,7 @@ wrdata oscillation.txt v(xdut.xcore.v3p)-v(xdut.xcore.v3n) v(osc_out) v(test_en)
 .endc
 .end
 """)
-    text = spice.run(deck, where, "test_mode")
+    text = spice.run(deck, where, "test_mode", benign=spice.short_reversal(STEP_S))
     found = spice.values(text, ["count_final", "done_final"])
     time, v3, osc, enable = spice.read_table(where / "oscillation.txt", 3)
     return {"count": int(round(found["count_final"])) if found["done_final"] > 0.5 else None,

@@ -26,6 +26,6 @@ rtest 0 test_en 1k
 .control
 save vsupply#branch vcm outp outn xdut.xcore.v2p xdut.xcore.v2n xdut.xcore.v3p xdut.xcore.v3n
 tran 0.1u 400u 0 0.2u uic
-wrdata startup.txt -vsupply#branch vcm (outp+outn)/2 (xdut.xcore.v2p+xdut.xcore.v2n)/2 (xdut.xcore.v3p+xdut.xcore.v3n)/2
+wrdata startup.txt -i(vsupply) v(vcm) 0.5*(v(outp)+v(outn)) 0.5*(v(xdut.xcore.v2p)+v(xdut.xcore.v2n)) 0.5*(v(xdut.xcore.v3p)+v(xdut.xcore.v3n))
 .endc
 .end

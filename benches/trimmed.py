@@ -26,6 +26,7 @@ def main():
             ratio = None
             print(f"negres_m = none ({error})")
         if oscillation:
+            common.say("first_edge_ms", oscillation["first_edge_s"] * 1e3)
             common.say("envelope_start_mv", oscillation["envelope_start"] * 1e3)
             common.say("envelope_end_mv", oscillation["envelope_end"] * 1e3)
         if not oscillation or not oscillation["started"]:

@@ -13,7 +13,7 @@ SWITCH_LENGTH_UM = 0.15
 SWITCH_WIDTH_UM = 0.42
 
 # the fixed capacitor is trimmed so that the typical corner lands on code 6 (see doc/failures.rst)
-FIXED_SCALE = {1: 1.0, 2: 1.0, 3: 1.0}
+FIXED_SCALE = {1: 0.986, 2: 0.986, 3: 0.986}
 FOLDER = Path(__file__).resolve().parent.parent / "spice"
 
 

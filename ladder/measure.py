@@ -117,12 +117,13 @@ def envelope(time, signal, start, stop):
     return float((signal[inside].max() - signal[inside].min()) / 2)
 
 
-def oscillation(time, v3, osc_out, enable_time, threshold, skip=8, periods=16, largest_fall=0.20):
+def oscillation(time, v3, osc_out, enable_time, threshold, skip=8, periods=16, largest_fall=0.20, settled=0.9):
     """Start time, envelopes of V3 at the start and end of the count window, and whether it has started.
 
     The count window runs from the skip-th to the (skip + periods)-th rising edge of osc_out after the
     first one. An envelope that falls by more than largest_fall across the window is no start, because
-    the kick alone can ring through a whole count.
+    the kick alone can ring through a whole count. The start is the first time after enable at which the
+    envelope over one period reaches `settled` of its value at the start of the window.
     """
     edges = rising_edges(time, osc_out, threshold)
     edges = edges[edges > enable_time]
@@ -133,7 +134,13 @@ def oscillation(time, v3, osc_out, enable_time, threshold, skip=8, periods=16, l
     at_start = envelope(time, v3, begin, begin + period)
     at_end = envelope(time, v3, end - period, end)
     started = at_end >= (1 - largest_fall) * at_start
-    return {"start_s": float(first - enable_time), "envelope_start": at_start, "envelope_end": at_end,
+    time = np.asarray(time, dtype=float)
+    grid = time[(time >= enable_time) & (time <= begin)]
+    grown = next((t for t in grid if envelope(time, v3, t, t + period) >= settled * at_start), None)
+    if grown is None:
+        raise MeasureError("the envelope never reaches its level at the start of the count")
+    return {"start_s": float(grown - enable_time), "first_edge_s": float(first - enable_time),
+            "envelope_start": at_start, "envelope_end": at_end,
             "started": bool(started), "count_window_s": float(end - begin)}
 
 

@@ -71,8 +71,9 @@ def signoff_netlist():
     return f'.include "{path}"\n'
 
 
-def run(deck, folder, name="run", minutes=30):
-    """Run a whole deck (title line first) and return its output. Any error raises SimulationError."""
+def run(deck, folder, name="run", minutes=30, benign=None):
+    """Run a whole deck (title line first) and return its output. Any error raises SimulationError,
+    except the lines for which benign(line) is true."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
@@ -86,7 +87,8 @@ def run(deck, folder, name="run", minutes=30):
         raise SimulationError(f"{path}: ngspice ran past {minutes} minutes") from None
     text = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(text)
-    failed = [line.strip() for line in text.split("\n") if ERRORS.search(line) and not FAILED_MEASURE.match(line)]
+    failed = [line.strip() for line in text.split("\n")
+              if ERRORS.search(line) and not FAILED_MEASURE.match(line) and not (benign and benign(line))]
     if done.returncode != 0 or failed:
         raise SimulationError(f"{path}: " + (failed[0] if failed else f"ngspice exit code {done.returncode}"))
     return text
@@ -112,3 +114,16 @@ def read_table(path, columns):
     if not rows or any(len(row) != 2 * columns for row in rows):
         raise SimulationError(f"{path}: expected {columns} vectors a row")
     return [[float(row[0]) for row in rows]] + [[float(row[2 * k + 1]) for row in rows] for k in range(columns)]
+
+
+REVERSAL = re.compile(r"Error: time reversal \(([-+.\deE]+)->([-+.\deE]+)\) in Icarus Shim VPI!")
+
+
+def short_reversal(longest_s):
+    """Icarus runs ahead of ngspice when an analog step is rejected and retried. The shim reports it, and
+    goes on, and a reversal shorter than the largest analog step moves no clock edge by more than one
+    cycle. A longer one is an error."""
+    def benign(line):
+        match = REVERSAL.search(line)
+        return bool(match) and 0 <= float(match[1]) - float(match[2]) <= longest_s
+    return benign

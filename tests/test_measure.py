@@ -135,7 +135,18 @@ def test_sustained_oscillation():
     assert found["started"]
     assert found["envelope_end"] == pytest.approx(0.1, rel=0.01)
     assert found["count_window_s"] == pytest.approx(16 / 17.7e3, rel=1e-3)
-    assert found["start_s"] < 1 / 17.7e3
+    assert found["start_s"] < 0.1 / 17.7e3
+
+
+def test_start_is_when_the_envelope_has_grown():
+    # the envelope rises as 1 - exp(-t / 100 us): 90 % after 230 us, whatever the first edge does
+    time = uneven_time(3e-3, 60000)
+    after = np.clip(time - 50e-6, 0, None)
+    v3 = 0.1 * (1 - np.exp(-after / 100e-6)) * np.sin(2 * np.pi * 17.7e3 * after)
+    osc = np.where(v3 > 0, 1.8, 0.0)
+    found = measure.oscillation(time, v3, osc, 50e-6, 0.9)
+    assert found["start_s"] == pytest.approx(100e-6 * math.log(10), rel=0.25)
+    assert found["first_edge_s"] < found["start_s"]
 
 
 def test_ring_down_is_no_start():

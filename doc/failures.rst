@@ -1,0 +1,63 @@
+Design failures
+===============
+
+Each entry is a failure met while building the filter, with its cause and the fix. Figures are from
+ngspice runs of the schematic unless the entry says otherwise.
+
+Node gain of a plain transconductor
+-----------------------------------
+
+The plan's unit (a degenerated nfet_01v8_lvt pair with pfet_01v8 loads) cannot reach the node gain
+of 46 dB at V2, which carries four units and so needs about 58 dB a unit. The gm/ID sweeps of the
+kit give nfet_01v8_lvt a gm/gds near 100 in weak inversion at L = 2 to 8 um (an Early voltage near
+4 V at 250 nA), and pfet_01v8 at L = 8 um a gm/gds of 270 to 1000. Degeneration multiplies the pair's
+output resistance by about 5 and leaves the unit near 44 dB. The unit was made a telescopic cascode on
+both sides, which adds the bias ports ncas and pcas. The unit alone now has 2 Gm/g of 70 to 73 dB at
+the three corners and 64.5 dB at the worst crossing.
+
+Transmission gates at mid-supply
+--------------------------------
+
+The test-mode gates pass signals at the 1.05 V common mode. With nfet_01v8 and pfet_01v8 devices of
+L = 1 um the on resistance was 14 Mohm at ss, -40 C and 1.62 V, because neither device is on at that
+level. In series with the input units that would have added about 150 uVrms of output noise. The gates
+now use nfet_01v8_lvt and pfet_01v8_lvt, which give 27 kohm at that corner and still leak under 1 pA
+when off at ff and 85 C.
+
+Common-mode feedback into a plain diode
+---------------------------------------
+
+With the reference devices of the cmfb pairs draining straight into the diode at cmo, cmo fell to
+0.33 V at ss_cold, below the pairs' sources, so those devices went into triode and the output common
+mode settled 87 mV low. The phase margin at tt was 21 degrees for integ1 at code 0. A level shift of
+one nfet gate-source voltage between the diode and the reference devices fixed the first, and 0.15 pF
+feed-forward capacitors from each output to cmo fixed the second (79 degrees or more at every corner,
+code and integrator). A capacitor from cmo to a rail, as planned, only lowered the margin, so there is
+none.
+
+Tail noise
+----------
+
+With one tail sink on each source of the degenerated pair, the first whole-filter run at tt gave
+179 uVrms of output noise (the specification allows 160). The sinks gave 49 % of the unit's thermal
+noise and 87 % of its flicker at 1 kHz, because with separate sinks their noise is differential. Both
+sinks now sit on the centre tap of the degeneration resistor, so their noise is common mode. The same
+run gave 90.6 uVrms. The resistor now carries I0, which costs 0.13 V, and the tail still keeps 124 mV
+above saturation at ss_cold with an input 80 mV below vcm.
+
+Loss of the self-test loop
+--------------------------
+
+The plan expected the loop's loss to be the units' output conductance, with negres sized for M of 1.5
+to 3 against it. With cascoded units that loss is a few hundred picosiemens a side, so M would be in
+the thousands and the amplitude would be set by the units clipping, not by Gm/C. The termination unit
+of integ1 now stays connected in test mode and is the defined loss: M is negres's conductance over one
+unit's Gm. Both follow 1/R of the constant-gm bias, so M holds over the corners. A dead negres then
+lets the kick decay at Gm/(2 C1), about 79,000 per second, so it is never counted as a start.
+
+Trim array capacitance
+----------------------
+
+The first version of the code law counted each grounded branch at half its capacitance, where two
+grounded sides in series give a quarter each. The known-answer test of the netlisted array found it
+(5.76 pF across the code range against 2.88 pF).
