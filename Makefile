@@ -1,10 +1,13 @@
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 
-.PHONY: all gmid counter check signoff clean
+.PHONY: all trimmed gmid counter caps calibrate test check clean
 
-all: gmid counter
-	$(PYTHON) -m benches.trimmed --corner tt
+all: trimmed
+
+# the main job: self-test, trim and the trimmed filter's figures at typical
+trimmed: gmid counter
+	signoff sim signoff/filter.toml trimmed --corner tt
 
 gmid: build/gmid/pfet_01v8_tt.csv
 
@@ -13,9 +16,21 @@ build/gmid/pfet_01v8_tt.csv: ladder/gmid.py ladder/spice.py
 
 include rtl/counter.mk
 
-check: gmid counter
+# generated and committed: the capacitor arrays, and the procedure's calibration at typical
+caps:
+	$(PYTHON) -m ladder.caparray
+
+calibrate: counter
+	$(PYTHON) -m ladder.calibrate
+
+test:
 	$(PYTHON) -m pytest -q tests
-	for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; signoff run $$config || exit 1; done
+
+check: gmid counter test
+	for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    signoff run $$config || exit 1; \
+	done
 
 clean:
 	rm -rf build

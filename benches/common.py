@@ -148,6 +148,12 @@ def trimmed_code(name="test_mode"):
     result["oscillation"] = started
     if run["count"] is None:
         raise spice.SimulationError("the counter never raised done")
+    if started:
+        # the counter and the waveform's own edges must agree, whatever the shim reported
+        result["count_slip"] = run["count"] - started["count_window_s"] * CLOCK_HZ
+        if abs(result["count_slip"]) > 2:
+            raise spice.SimulationError(f"the count {run['count']} disagrees with the edges of osc_out "
+                                        f"({started['count_window_s'] * CLOCK_HZ:.1f} cycles)")
     result |= trim.code_from_count(run["count"], CLOCK_HZ)
     return result
 

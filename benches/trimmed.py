@@ -15,6 +15,8 @@ def main():
         found = common.trimmed_code()
         code = found["code"]
         common.say("count", found["count"])
+        if "count_slip" in found:
+            common.say("count_slip_cycles", found["count_slip"])
         common.say("code", code)
         common.say("f_osc_khz", found["f_osc_hz"] / 1e3)
         common.say("predicted_khz", found["predicted_hz"] / 1e3)

@@ -82,8 +82,8 @@ that shows them.
        an in-band input pulls the count.
      - high
      - The input units move to vcm in test mode, as the V4 feedback unit does.
-     - Bench trimmed. The self-test runs with the inputs at vcm through 10 kohm, and a run with a DC
-       input is not built yet (pending).
+     - Bench selftest_input repeats the self-test with 60 mV DC and 10 mV at 16 kHz on the input, and
+       the project's own row holds the count's shift under 1 % at every corner.
    * - S2
      - The 20 % envelope rule passes a loop that does not sustain, when the node gain is high or
        negres is weak.

@@ -61,3 +61,31 @@ Trim array capacitance
 The first version of the code law counted each grounded branch at half its capacitance, where two
 grounded sides in series give a quarter each. The known-answer test of the netlisted array found it
 (5.76 pF across the code range against 2.88 pF).
+
+Oscillation start taken from the first edge
+-------------------------------------------
+
+osc_start was first the time of osc_out's first rising edge after enable. The comparator's output
+rises 0.6 us after enable, as it wakes, long before the loop has grown, so that figure said nothing
+about the oscillation. The start is now the time at which the V3 envelope over one period first
+reaches 90 % of its level at the start of the count (24 to 48 us at the three corners).
+
+Sign of the loop-gain probe
+---------------------------
+
+The first check of the common-mode stability deck used a loop that was in fact positive feedback, so
+its phase started at 180 degrees and the deck took the margin from the wrong reference. On the real
+loops the margins came out near -90 degrees. A negative-feedback check loop (margin 87 degrees by
+hand) showed that this return ratio starts near 0 degrees for negative feedback. The deck now refuses
+a loop whose phase does not start within 30 degrees of 0, and takes the margin as 180 degrees plus the
+phase at crossover.
+
+Counter ahead of the analog time
+--------------------------------
+
+With the filter in place, Icarus inside ngspice reported "time reversal" 27 times in one self-test
+run at tt: ngspice rejects an analog step and retries it, while Icarus has already advanced. ngspice's
+shim reports this and goes on. A reversal shorter than one analog step (0.2 us) moves a 1 us clock
+edge by at most one cycle, so the benches accept exactly those lines and fail on any longer reversal.
+The count (1030 at tt) agrees within one cycle with the window measured from osc_out's edges in the
+same run.

@@ -9,7 +9,7 @@ MIM_DENSITY = 2.0e-15          # F/um2 of cap_mim_m3_1 at the typical corner
 MIM_EDGE_UM = 0.15             # the model widens each side by this much
 UNIT_FARAD = 2 * prototype.TRIM_LSB * prototype.C1_FARAD    # one branch unit, single-ended
 SWITCH_LENGTH_UM = 0.15
-# switch width per unit branch: 3.6 kohm at ss, -40 C and 1.62 V against 0.38 pF, so 1.4 ns
+# switch width per unit branch: 2.6 kohm at ss, -40 C and 1.62 V against 0.38 pF, so 1.0 ns
 SWITCH_WIDTH_UM = 0.42
 
 # the fixed capacitor is trimmed so that the typical corner lands on code 6 (see doc/failures.rst)
@@ -44,7 +44,7 @@ def netlist(node):
              mim("cfixn", "n", "p", half_side), ""]
     for bit in range(prototype.TRIM_BITS):
         count = units << bit
-        lines.append(f"* bit {bit}, {count} units of {UNIT_FARAD * 1e15:.0f} ff a side")
+        lines.append(f"* bit {bit}, {count} units of {UNIT_FARAD * 1e15:.0f} ff a side, each switch {count} x 0.42 um wide for 1.0 ns at ss_cold")
         for side in ("p", "n"):
             plate = f"b{bit}{side}"
             lines += [mim(f"c{bit}{side}{k}", side, plate, unit_side) for k in range(count)]
