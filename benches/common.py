@@ -9,7 +9,6 @@ import numpy as np
 from ladder import spice
 
 ROOT = spice.ROOT
-LEAVES_ABOVE = {"integ1", "integ2", "integ3", "orchard_ladder"}
 LEVELS = ["spice/integ1.spice", "spice/integ2.spice", "spice/integ3.spice", "spice/orchard_ladder.spice"]
 COUNTER = ROOT / "build/rtl/osc_counter_cosim.vvp"
 CLOCK_HZ = 1e6
@@ -18,7 +17,6 @@ TEST_STOP_S = 4e-3
 STEP_S = 0.2e-6
 SOURCE_OHM = "10k"
 PIN_OHM = "1k"
-EDGE_S = "10n"
 
 
 def folder(name):
@@ -31,10 +29,6 @@ def supply():
     return float(os.environ.get("SIGNOFF_VDD", "1.8"))
 
 
-def corner():
-    return os.environ.get("SIGNOFF_CORNER", "tt")
-
-
 def head(title):
     """Title, the corner's models, the cells as signoff netlisted them, and the levels above them.
 
@@ -44,7 +38,8 @@ def head(title):
     if "SIGNOFF_NETLIST" in os.environ:
         cells = spice.signoff_netlist()
     else:
-        cells = "".join(f'.include "{path}"\n' for path in sorted((ROOT / "spice").glob("*.spice")) if path.stem not in LEAVES_ABOVE)
+        levels_names = {Path(level).stem for level in LEVELS}
+        cells = "".join(f'.include "{path}"\n' for path in sorted((ROOT / "spice").glob("*.spice")) if path.stem not in levels_names)
     return f"* {title}\n{spice.signoff_header()}{cells}{levels}"
 
 
@@ -124,15 +119,15 @@ let count_final = floor(v(count)[last] + 0.5)
 let done_final = v(done_a)[last]
 echo count_final = $&count_final
 echo done_final = $&done_final
-wrdata oscillation.txt v(xdut.xcore.v3p)-v(xdut.xcore.v3n) v(osc_out) v(test_en)
+wrdata oscillation.txt v(xdut.xcore.v3p)-v(xdut.xcore.v3n) v(osc_out)
 .endc
 .end
 """)
     text = spice.run(deck, where, "test_mode", benign=spice.short_reversal(STEP_S))
     found = spice.values(text, ["count_final", "done_final"])
-    time, v3, osc, enable = spice.read_table(where / "oscillation.txt", 3)
+    time, v3, osc = spice.read_table(where / "oscillation.txt", 2)
     return {"count": int(round(found["count_final"])) if found["done_final"] > 0.5 else None,
-            "time": np.array(time), "v3": np.array(v3), "osc": np.array(osc), "enable": np.array(enable)}
+            "time": np.array(time), "v3": np.array(v3), "osc": np.array(osc)}
 
 
 def trimmed_code(name="test_mode"):

@@ -44,6 +44,11 @@ xstepb stepb rise vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as
 xparka diode en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xparkb decide en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* start-up
+* 50 ff on decide lets the mirror settle before decide falls when en rises. without it out went high
+* for about 1 us after en whatever the input, at the cost of about 1 us more delay.
+xslowdown decide vdd sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+
 * second stage
 * eight load units on i0 / 4 run at the load's current density, so the stage trips where decide
 * equals the diode and the mirror adds no systematic offset
