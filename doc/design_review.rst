@@ -48,9 +48,9 @@ that shows them.
    * - R5
      - The kick alone rings through the count, so a dead negres passes.
      - high
-     - The termination stays in test mode as a defined loss, so a kick decays at Gm/(2 C1). The
-       bench prints the V3 envelope at the start and end of the count, and a fall of more than 20 %
-       is no start.
+     - The termination stays in test mode as a defined loss, so a kick decays at Gm/(2 C1), and negres
+       is sized for M near 1.7 against it. The bench prints the V3 envelope at the start and end of
+       the count, and a fall of more than 20 % is no start.
      - Bench trimmed at every corner. The planted fault with negres's tail off is not built yet
        (pending).
    * - R6

@@ -89,3 +89,16 @@ shim reports this and goes on. A reversal shorter than one analog step (0.2 us) 
 edge by at most one cycle, so the benches accept exactly those lines and fail on any longer reversal.
 The count (1030 at tt) agrees within one cycle with the window measured from osc_out's edges in the
 same run.
+
+Self-test amplitude above its target
+------------------------------------
+
+The self-test's V2 amplitude was meant to stay under 120 mV differential peak, so that Gm compression
+would move f_osc little. A weak-inversion cross-coupled pair limits near 0.09 V times M, and the
+amplitude rises with absolute temperature, so with M of at least 1.5 it measured 128 to 162 mV (V3: 94
+to 118 mV) over the corners and crossings. Meeting 120 mV would need M near 1.3, below the floor that
+shows a sustained oscillation. The limiting pulls f_osc about 3 % below Gm / (2 pi sqrt(C1 C2)). The
+calibration at typical takes that pull into K (1.174, against 1.129 for an ideal loop), and what is left
+of it over the corners stays inside the count error: 0.08 % at tt, 1.14 % at ss_cold and 0.58 % at
+ff_hot (specification: 3 %). Amplitude control on negres's tail would remove most of the pull; it is
+not built.
