@@ -158,33 +158,40 @@ def say(name, value, digits=6):
 
 
 def response(code, name, supply_ripple=False):
-    """AC response, output noise and idle supply current of the filter trimmed to a code, test mode off."""
+    """AC response, output noise and idle supply current of the filter trimmed to a code, test mode off.
+    With supply_ripple the AC source is on the supply, and only the response is run."""
     where = folder(name)
-    source = "vsupply" if supply_ripple else "vinp"
-    deck = (head(f"trimmed filter at code {code}") + fixture(code, None, "ac 1" if supply_ripple else "", not supply_ripple)
-            + f"""
-.control
-noise v(outp,outn) {source} dec 20 10 200k
+    if supply_ripple:
+        analyses = ""
+    else:
+        analyses = """noise v(outp,outn) vinp dec 20 10 200k
 setplot noise1
 wrdata noise.txt onoise_spectrum
 destroy all
-save outp outn
-ac dec 40 10 1meg
-wrdata response.txt v(outp)-v(outn)
-destroy all
+"""
+    idle = "" if supply_ripple else """destroy all
 save vsupply#branch
 tran 1u 300u
 meas tran idle_current avg i(vsupply) from=200u to=300u
 echo idd_a = $&idle_current
-.endc
+"""
+    deck = (head(f"trimmed filter at code {code}") + fixture(code, None, "ac 1" if supply_ripple else "", not supply_ripple)
+            + f"""
+.control
+{analyses}save outp outn
+ac dec 40 10 1meg
+wrdata response.txt v(outp)-v(outn)
+{idle}.endc
 .end
 """)
     text = spice.run(deck, where, "response")
     frequency, real, imaginary = _complex_table(where / "response.txt")
-    noise_frequency, density = spice.read_table(where / "noise.txt", 1)
-    current = -spice.values(text, ["idd_a"])["idd_a"]
-    return {"frequency": frequency, "response": real + 1j * imaginary,
-            "noise_frequency": np.array(noise_frequency), "noise": np.array(density), "idd": current}
+    found = {"frequency": frequency, "response": real + 1j * imaginary}
+    if not supply_ripple:
+        noise_frequency, density = spice.read_table(where / "noise.txt", 1)
+        found |= {"noise_frequency": np.array(noise_frequency), "noise": np.array(density),
+                  "idd": -spice.values(text, ["idd_a"])["idd_a"]}
+    return found
 
 
 def _complex_table(path):
@@ -211,5 +218,5 @@ wrdata growth.txt v(xdut.xcore.v2p)-v(xdut.xcore.v2n) v(xdut.xcore.v3p)-v(xdut.x
 """)
     spice.run(deck, where, "growth")
     time, v2, v3 = spice.read_table(where / "growth.txt", 2)
-    ratio = trim.capacitance(trim.TEST_CODE, 2) / trim.capacitance(trim.TEST_CODE, 1)
-    return measure.growth(time, v2, v3, ratio)
+    arrays = [trim.array_capacitance(ROOT / f"spice/cap_c{node}.spice", trim.TEST_CODE) for node in (1, 2)]
+    return measure.growth(time, v2, v3, arrays[1] / arrays[0])

@@ -29,12 +29,14 @@ wrdata distortion.txt v(outp)-v(outn)
 """)
         spice.run(deck, where, "hd3")
         time, output = spice.read_table(where / "distortion.txt", 1)
+        third = measure.hd3_dbc(np.array(time), np.array(output), FREQUENCY_HZ, PERIODS)
+        fundamental = measure.harmonics(np.array(time), np.array(output), FREQUENCY_HZ, PERIODS, orders=(1,))[1]
     except (spice.SimulationError, ValueError) as error:
         print(f"hd3: {error}", file=sys.stderr)
         return 1
     common.say("code", code)
-    common.say("hd3_dbc", measure.hd3_dbc(np.array(time), np.array(output), FREQUENCY_HZ, PERIODS))
-    common.say("fundamental_mv", measure.harmonics(np.array(time), np.array(output), FREQUENCY_HZ, PERIODS)[1] * 1e3)
+    common.say("hd3_dbc", third)
+    common.say("fundamental_mv", fundamental * 1e3)
     return 0
 
 

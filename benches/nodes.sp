@@ -15,6 +15,8 @@ vdriven driven hold dc 0 ac 0.5 180
 xi1 hold hold hold hold drivep driven v2p v2n 0 0 0 vdd c1 c1 nbias ncas pcas vcm vdd 0 integ1
 xi2 drivep driven hold hold v3p v3n 0 0 0 vdd c2 c2 nbias ncas pcas vcm vdd 0 integ2
 xi3 drivep driven hold hold v4p v4n 0 0 0 vdd c3 c3 nbias ncas pcas vcm vdd 0 integ3
+cload4p v4p 0 2p
+cload4n v4n 0 2p
 
 * the loads on v2 and v3 that stay in normal mode
 xneg v2p v2n 0 nbias vdd 0 negres

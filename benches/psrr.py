@@ -12,13 +12,15 @@ def main():
     try:
         code = common.trimmed_code()["code"]
         run = common.response(code, "psrr", supply_ripple=True)
+        frequency, gain = run["frequency"], 20 * np.log10(np.abs(run["response"]))
+        found = {name: measure.rejection_db(1.0, 10 ** (measure.gain_at(frequency, gain, at) / 20))
+                 for name, at in (("psrr_1k_db", 1e3), ("psrr_100k_db", 100e3))}
     except (spice.SimulationError, ValueError) as error:
         print(f"psrr: {error}", file=sys.stderr)
         return 1
-    frequency, gain = run["frequency"], 20 * np.log10(np.abs(run["response"]))
     common.say("code", code)
-    for name, at in (("psrr_1k_db", 1e3), ("psrr_100k_db", 100e3)):
-        common.say(name, measure.rejection_db(1.0, 10 ** (measure.gain_at(frequency, gain, at) / 20)))
+    for name, value in found.items():
+        common.say(name, value)
     return 0
 
 

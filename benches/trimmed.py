@@ -39,19 +39,21 @@ def main():
             common.say("osc_start_ms", oscillation["start_s"] * 1e3)
 
         run = common.response(code, "trimmed_response")
+        frequency, gain = run["frequency"], 20 * np.log10(np.abs(run["response"]))
+        edge = measure.edge(frequency, gain)
+        least, greatest = measure.passband(frequency, gain)
+        stopband = measure.gain_at(frequency, gain, 120e3)
+        noise = measure.integrated_noise(run["noise_frequency"], run["noise"])
     except (spice.SimulationError, ValueError) as error:
         print(f"trimmed: {error}", file=sys.stderr)
         return 1
 
-    frequency, gain = run["frequency"], 20 * np.log10(np.abs(run["response"]))
-    edge = measure.edge(frequency, gain)
-    least, greatest = measure.passband(frequency, gain)
     common.say("passband_min_db", least)
     common.say("passband_max_db", greatest)
-    common.say("stopband_db", measure.gain_at(frequency, gain, 120e3))
+    common.say("stopband_db", stopband)
     common.say("f1db_khz", edge / 1e3)
     common.say("count_error_pct", abs(found["predicted_hz"] - edge) / edge * 100)
-    common.say("noise_uvrms", measure.integrated_noise(run["noise_frequency"], run["noise"]) * 1e6)
+    common.say("noise_uvrms", noise * 1e6)
     common.say("idd_ua", run["idd"] * 1e6)
     return 0
 

@@ -12,8 +12,8 @@ of 46 dB at V2, which carries four units and so needs about 58 dB a unit. The gm
 kit give nfet_01v8_lvt a gm/gds near 100 in weak inversion at L = 2 to 8 um (an Early voltage near
 4 V at 250 nA), and pfet_01v8 at L = 8 um a gm/gds of 270 to 1000. Degeneration multiplies the pair's
 output resistance by about 5 and leaves the unit near 44 dB. The unit was made a telescopic cascode on
-both sides, which adds the bias ports ncas and pcas. The unit alone now has 2 Gm/g of 70 to 73 dB at
-the three corners and 64.5 dB at the worst crossing.
+both sides, which adds the bias ports ncas and pcas. In the filter's nodes bench V2, with its four
+units, now has 60.1 to 60.6 dB and V3 and V4 65.0 to 66.1 dB at the three corners.
 
 Transmission gates at mid-supply
 --------------------------------

@@ -17,10 +17,13 @@ def edge_at(code):
 
 
 def fit(f_osc, edges):
-    """K and the parasitic capacitance that best predict the simulated edges from the count (least squares)."""
+    """K and the parasitic capacitance that best predict the simulated edges from the count: for each
+    parasitic on a 1 fF grid K is fitted by least squares, and the parasitic with the smallest worst
+    error is kept."""
+    arrays = np.array([trim.array_capacitance(trim.ROOT / "spice/cap_c1.spice", code) for code in range(16)])
     best = None
     for parasitic in np.linspace(-0.2e-12, 1.0e-12, 1201):
-        capacitances = [trim.array_capacitance(trim.ROOT / "spice/cap_c1.spice", code) + parasitic for code in range(16)]
+        capacitances = arrays + parasitic
         shape = np.array([f_osc * capacitances[trim.TEST_CODE] / capacitances[code] for code in edges])
         simulated = np.array(list(edges.values()))
         k = float(np.sum(shape * simulated) / np.sum(shape * shape))

@@ -10,7 +10,6 @@ from . import spice
 
 DEVICES = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8")
 LENGTHS_UM = (0.5, 1, 2, 4, 8)
-CORNERS = {"tt": ("tt", 27.0), "ss_cold": ("ss", -40.0), "ff_hot": ("ff", 85.0)}
 VDS = (0.3, 0.6)
 NOISE_GM_ID = (6, 8, 10, 12, 16, 20, 24)
 BOLTZMANN = 1.380649e-23
@@ -26,12 +25,11 @@ def _device_line(device, length, sign, vds):
 
 
 def _sweep(device, corner, folder):
-    process, temp = CORNERS[corner]
     sign = -1 if device.startswith("p") else 1
     inner = f"@m.xm.msky130_fd_pr__{device}"
     rows = []
     for length, vds in [(length, vds) for length in LENGTHS_UM for vds in VDS]:
-        deck = (f"* gm/ID sweep of {device}\n{spice.kit_header(process, temp)}"
+        deck = (f"* gm/ID sweep of {device}\n{spice.corner_header(corner)}"
                 f"vg g 0 0\n{_device_line(device, length, sign, vds)}"
                 ".control\n"
                 f"save {inner}[id] {inner}[gm] {inner}[gds] {inner}[cgg]\n"
@@ -50,7 +48,7 @@ def _sweep(device, corner, folder):
 
 def _noise(device, corner, rows, folder):
     """Gate-referred noise density of a 1 um wide device at chosen gm/ID, and its thermal factor gamma."""
-    process, temp = CORNERS[corner]
+    temp = spice.CORNERS[corner][1]
     sign = -1 if device.startswith("p") else 1
     found = []
     for length, vds in [(length, vds) for length in LENGTHS_UM for vds in VDS]:
@@ -60,7 +58,7 @@ def _noise(device, corner, rows, folder):
         for k, row in enumerate(points):
             lines += [f"alter vg dc={sign * row[2]}", "noise v(out) vg dec 1 1k 100k", "setplot noise1",
                       f"wrdata noise{k}.txt inoise_spectrum", "destroy all"]
-        deck = (f"* gm/ID noise of {device}\n{spice.kit_header(process, temp)}"
+        deck = (f"* gm/ID noise of {device}\n{spice.corner_header(corner)}"
                 f"vg g 0 0 ac 1\nxm dd g 0 0 sky130_fd_pr__{device} w=1 l={length} nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
                 f"vsense dd d 0\nvd d 0 {sign * vds}\nhout out 0 vsense 1\nrout out 0 1g\n"
                 ".control\n" + "\n".join(lines) + "\n.endc\n.end\n")
@@ -85,7 +83,7 @@ def build(jobs=4):
         write(FOLDER / f"{device}_{corner}_noise.csv", NOISE_COLUMNS, _noise(device, corner, rows, folder))
         return pair
 
-    pairs = [(device, corner) for device in DEVICES for corner in CORNERS]
+    pairs = [(device, corner) for device in DEVICES for corner in spice.CORNERS]
     with ThreadPoolExecutor(jobs) as pool:
         for device, corner in pool.map(one, pairs):
             print(f"gmid {device} {corner}: {FOLDER / f'{device}_{corner}.csv'}")

@@ -9,16 +9,17 @@ class MeasureError(ValueError):
     pass
 
 
-def _curve(frequency, values, name="values"):
-    frequency = np.asarray(frequency, dtype=float)
+def _curve(axis, values, name="values", positive=True):
+    """The axis (frequency, or time where positive is false) and values of a curve, checked."""
+    axis = np.asarray(axis, dtype=float)
     values = np.asarray(values, dtype=float)
-    if frequency.ndim != 1 or frequency.shape != values.shape or len(frequency) < 2:
-        raise MeasureError(f"frequency and {name} need the same length, two points or more")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(values))):
-        raise MeasureError(f"frequency or {name} holds a value that is not finite")
-    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
-        raise MeasureError("frequencies must be positive and rising")
-    return frequency, values
+    if axis.ndim != 1 or axis.shape != values.shape or len(axis) < 2:
+        raise MeasureError(f"the axis and {name} need the same length, two points or more")
+    if not (np.all(np.isfinite(axis)) and np.all(np.isfinite(values))):
+        raise MeasureError(f"the axis or {name} holds a value that is not finite")
+    if positive and np.any(axis <= 0) or np.any(np.diff(axis) <= 0):
+        raise MeasureError("the axis must rise" + " from above zero" * positive)
+    return axis, values
 
 
 def gain_at(frequency, gain_db, at_hz):
@@ -71,8 +72,7 @@ def harmonics(time, signal, fundamental_hz, periods, orders=(1, 3)):
     The waveform is resampled uniformly over exactly `periods` periods that end at its last point, so the
     spectrum is coherent and no window is needed.
     """
-    time, signal = _curve(np.asarray(time, dtype=float) + 1.0, signal, "signal")
-    time = time - 1.0
+    time, signal = _curve(time, signal, "signal", positive=False)
     span = periods / fundamental_hz
     if time[-1] - time[0] < span * 0.999:
         raise MeasureError(f"the waveform lasts {time[-1] - time[0]:.4g} s, less than {periods} periods")
@@ -100,8 +100,7 @@ def rejection_db(supply_ripple, output_ripple):
 
 def rising_edges(time, signal, threshold):
     """Times at which the signal rises through threshold, interpolated."""
-    time, signal = _curve(np.asarray(time, dtype=float) + 1.0, signal, "signal")
-    time = time - 1.0
+    time, signal = _curve(time, signal, "signal", positive=False)
     above = signal >= threshold
     k = np.nonzero(~above[:-1] & above[1:])[0]
     return time[k] + (threshold - signal[k]) * (time[k + 1] - time[k]) / (signal[k + 1] - signal[k])

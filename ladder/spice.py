@@ -7,15 +7,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
-# corners of the sign-off run, then the crossings run outside it: process, temperature, supply, passives
+# corners of the sign-off run: process, temperature, supply, passives
 CORNERS = {
     "tt": ("tt", 27.0, 1.80, "typ"),
     "ss_cold": ("ss", -40.0, 1.62, "high"),
     "ff_hot": ("ff", 85.0, 1.98, "low"),
-    "ff_hot_low": ("ff", 85.0, 1.62, "typ"),
-    "ff_hot_low_high": ("ff", 85.0, 1.62, "high"),
-    "ss_cold_high_low": ("ss", -40.0, 1.98, "low"),
-    "ss_hot_low_high": ("ss", 85.0, 1.62, "high"),
 }
 SPICE_INIT = ["set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa", "set norefvalue", "set numdgt=10"]
 

@@ -23,10 +23,6 @@ class TrimError(ValueError):
     pass
 
 
-def _number(text):
-    return float(text)
-
-
 def array_capacitance(path, code):
     """Differential capacitance of a netlisted trim array at a code: the fixed part, the branches that are
     switched in, and the branches that are off, in series with their open switch."""
@@ -40,11 +36,11 @@ def array_capacitance(path, code):
             continue
         settings = dict(re.findall(r"(\w+)=([-+.\deE]+)", " ".join(words)))
         if "sky130_fd_pr__cap_mim_m3_1" in words:
-            area = (_number(settings["w"]) + MIM_EDGE_UM) * (_number(settings["l"]) + MIM_EDGE_UM)
+            area = (float(settings["w"]) + MIM_EDGE_UM) * (float(settings["l"]) + MIM_EDGE_UM)
             mims.append((words[1], words[2], MIM_DENSITY * area))
         elif "sky130_fd_pr__nfet_01v8" in words:
-            junction = (JUNCTION_AREA * _number(settings["ad"]) + JUNCTION_PERIMETER * _number(settings["pd"])
-                        + OVERLAP_PER_UM * _number(settings["w"]))
+            junction = (JUNCTION_AREA * float(settings["ad"]) + JUNCTION_PERIMETER * float(settings["pd"])
+                        + OVERLAP_PER_UM * float(settings["w"]))
             switches[words[1]] = (words[2], junction)
     if not mims or not switches:
         raise TrimError(f"{path} holds no trim array")

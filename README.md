@@ -24,10 +24,11 @@ three integrating capacitors.
 
 ## Results
 
-The figures below are from one `signoff run signoff/filter.toml` of the schematic (every block as
-transistors, no layout extracted yet), at tt, ss_cold and ff_hot after the self-test trim, and at
-typical over ten fixed-seed mismatch samples for supply rejection. Rows of the project's own follow
-the specification's. Rows whose part is not built yet stand in `signoff/pending`.
+The figures below are from one `signoff run signoff/filter.toml` (signoff 1.6c, 2026-12-24), as
+`make check` runs it in CI. They come from the schematic, with every block as transistors and no
+layout extracted yet. Each corner (tt, ss_cold, ff_hot) is taken after its own self-test trim, and
+supply rejection over ten fixed-seed mismatch samples at typical. The project's own rows follow the
+specification's, and rows whose part is not built yet stand in `signoff/pending`.
 
 | Row | Limit | Worst | Where | Range |
 |---|---|---|---|---|
