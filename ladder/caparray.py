@@ -12,13 +12,18 @@ SWITCH_LENGTH_UM = 0.15
 # switch width per unit branch: 2.6 kohm at ss, -40 C and 1.62 V against 0.38 pF, so 1.0 ns
 SWITCH_WIDTH_UM = 0.42
 
-# the fixed capacitor is trimmed so that the typical corner lands on code 6 (see doc/failures.rst)
-FIXED_SCALE = {1: 0.986, 2: 0.986, 3: 0.986}
+# the fixed capacitor is trimmed so that the typical corner lands on code 6.
+# integ2 is drawn, and its extraction adds 190 fF across the pair at every code (bottom plates to the
+# substrate, the plates facing each other, the wiring), so its fixed part is that much smaller.
+FIXED_SCALE = {1: 0.986, 2: 0.952, 3: 0.986}
 FOLDER = Path(__file__).resolve().parent.parent / "spice"
 
 
+GRID_UM = 0.005
+
+
 def square_side(farad):
-    return round(math.sqrt(farad / MIM_DENSITY) - MIM_EDGE_UM, 3)
+    return round(round((math.sqrt(farad / MIM_DENSITY) - MIM_EDGE_UM) / GRID_UM) * GRID_UM, 3)
 
 
 def mim(name, top, bottom, side, note=""):
@@ -41,14 +46,18 @@ def netlist(node):
              f".subckt cap_c{node} p n t0 t1 t2 t3 vss", "",
              "* fixed part, two halves turned opposite ways to balance the bottom plates",
              mim("cfixp", "p", "n", half_side, f"{fixed / 2 * 1e15:.1f} ff"),
-             mim("cfixn", "n", "p", half_side), ""]
+             mim("cfixn", "n", "p", half_side), "",
+             "* trim branches. each unit has its own switch beside it and its top plate on the switch, so an",
+             "* off unit's floating node is a small plate high above the substrate. the bottom plate's 4 ff to",
+             "* the substrate then loads p or n alike at every code.", ""]
     for bit in range(prototype.TRIM_BITS):
         count = units << bit
-        lines.append(f"* bit {bit}, {count} units of {UNIT_FARAD * 1e15:.0f} ff a side, each switch {count} x 0.42 um wide for 1.0 ns at ss_cold")
+        lines.append(f"* bit {bit}, {count} unit{'s' * (count > 1)} of {UNIT_FARAD * 1e15:.0f} ff a side")
         for side in ("p", "n"):
-            plate = f"b{bit}{side}"
-            lines += [mim(f"c{bit}{side}{k}", side, plate, unit_side) for k in range(count)]
-            lines.append(switch(f"s{bit}{side}", plate, f"t{bit}", round(SWITCH_WIDTH_UM * count, 2)))
+            for k in range(count):
+                plate = f"b{bit}{side}{k}"
+                lines += [mim(f"c{bit}{side}{k}", plate, side, unit_side),
+                          switch(f"s{bit}{side}{k}", plate, f"t{bit}", SWITCH_WIDTH_UM)]
         lines.append("")
     lines.append(f".ends cap_c{node}")
     return "\n".join(lines) + "\n"

@@ -40,8 +40,10 @@ xfeed_nbias_cas nbias pcas feed_nbias vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 a
 xfeed_vcm_cas ncas pcas feed_vcm vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * nbias
-* the sink device itself at i0: gm/id 10.1 at l 8 (nfet_01v8 tt): 472 na/um, gm/gds 110
-xnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* the sink device itself at i0: gm/id 10 at l 16 (nfet_01v8 tt). every nbias copy in the filter has this
+* size, because copies of another length mirror it 12 % off at ss_cold, and a unit of four times
+* the area of w 0.5 l 8 halves the current mismatch between copies
+xnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ncas and vcm
 * 1000 um (1.0 mohm) puts ncas 0.25 v above vcm at i0
@@ -70,14 +72,14 @@ xload3 load3 load vss sky130_fd_pr__res_high_po w=0.35 l=250
 * the gm_unit pfet cascode at i0, body on vdd as there
 xreplica_cas pcas pcas load vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * one tail sink on nbias carries i0
-xreplica_sink pcas nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xreplica_sink pcas nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * start-up
 * the sense node is pulled up while ncas is low and pulled down once nbias is up. once started the
 * pull-up sees a vsg of at most 0.72 v and the kick devices see 0 v, so neither draws current.
 xsense_up sense ncas vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * a tail sink copy, 250 na against the pull-up's leakage
-xsense_down sense nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsense_down sense nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * the kick pulls pcas low as well as the mirror, because the cascodes block every branch while pcas
 * is high. minimum size, since the kick only lasts until nbias and ncas are up.
 xkick_mirror mirror sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -9,8 +9,8 @@ xrefn shift vcm tailn vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as
 
 * tails
 * copies of the nbias device, one i0 a pair
-xtailp tailp nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtailn tailn nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtailp tailp nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtailn tailn nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * load diode
 * two copies of the gm_unit load carry the reference current and the shift current (2 i0), so every load gets i0
@@ -23,7 +23,7 @@ xdiode2 shift cmo vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=8 nf=1 ad=0.3625 as=0
 * gm/id 13 at l 4 (nfet_01v8 tt): 550 na/um, so 0.5 um for i0; its vgs leaves the diodes 0.3 to 0.5 v of vsd
 xshift shift shift cmo vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * copy of the nbias device
-xsink cmo nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsink cmo nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * feedforward
 * 0.15 pf from each output to cmo bypasses the pairs above the cmo pole, which eight load gates put near 1 mhz

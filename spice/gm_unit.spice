@@ -12,11 +12,12 @@ xdegen1 source1 middle vss sky130_fd_pr__res_high_po w=0.35 l=535
 xdegen2 middle source2 vss sky130_fd_pr__res_high_po w=0.35 l=535
 
 * tail sinks
-* Both sinks sit on the resistor's centre tap, so their noise is common mode and cancels. Sinks on
+* both sinks sit on the resistor's centre tap, so their noise is common mode and cancels. Sinks on
 * each source gave 49 % of the unit's thermal noise and 87 % of its flicker at 1 khz.
-* copies of the nbias device: gm/id 10 at l 8 (nfet_01v8 tt), 480 na/um, gm/gds 330 at 0.6 v
-xtail1 middle nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtail2 middle nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* copies of the nbias device: gm/id 10 (nfet_01v8 tt). their current mismatch sets most of the
+* spread of gm between units
+xtail1 middle nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail2 middle nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * nmos cascodes
 * same device and density as the pair: gm/id 22, gm/gds 71 at l 2 (nfet_01v8_lvt tt)

@@ -6,8 +6,4 @@ xfrom4 v4n v4p outp outn pgate nbias ncas pcas vdd vss gm_unit
 
 xcmfb outp outn vcm cmo nbias vdd vss cmfb
 xcap outp outn t0 t1 t2 t3 vss cap_c2
-
-* wire load estimates
-cwirep outp vss 20f
-cwiren outn vss 20f
 .ends integ2

@@ -3,7 +3,7 @@
 xbias nbias ncas pcas vcm vdd vss bias
 xinvert test_en test_enb vdd vss inverter
 
-* test mode moves the input and v4 feedback units onto vcm
+* test mode moves the input, v2 termination and v4 feedback units onto vcm
 xgin1 inp in1p test_enb test_en vdd vss tgate
 xgin2 inn in1n test_enb test_en vdd vss tgate
 xgin3 vcm in1p test_en test_enb vdd vss tgate
@@ -12,19 +12,43 @@ xgfeed1 outp feed4p test_enb test_en vdd vss tgate
 xgfeed2 outn feed4n test_enb test_en vdd vss tgate
 xgfeed3 vcm feed4p test_en test_enb vdd vss tgate
 xgfeed4 vcm feed4n test_en test_enb vdd vss tgate
+xgterm1 v2p term2p test_enb test_en vdd vss tgate
+xgterm2 v2n term2n test_enb test_en vdd vss tgate
+xgterm3 vcm term2p test_en test_enb vdd vss tgate
+xgterm4 vcm term2n test_en test_enb vdd vss tgate
 
-* ladder, whose v2 termination stays in test mode as the loss that negres overcomes
-xi1 in1p in1n v2p v2n v3p v3n v2p v2n t0 t1 t2 t3 cmo1 pgate1 nbias ncas pcas vcm vdd vss integ1
+xi1 in1p in1n term2p term2n v3p v3n v2p v2n t0 t1 t2 t3 cmo1 pgate1 nbias ncas pcas vcm vdd vss integ1
 xi2 v2p v2n feed4p feed4n v3p v3n t0 t1 t2 t3 cmo2 pgate2 nbias ncas pcas vcm vdd vss integ2
 xi3 v3p v3n outp outn outp outn t0 t1 t2 t3 cmo3 pgate3 nbias ncas pcas vcm vdd vss integ3
+
+* test-mode loss
+* 4 / gm across v2 in place of the termination's 1 / gm. the limiting of negres pulls f_osc down by
+* an amount that follows the square of the loop's damping, so a quarter of the loss cuts that pull and
+* its spread over corners sixteenfold. the loss is the bias resistor's poly, so m holds over corners.
+* 2 x 6 x 560 um (6.72 mohm at tt)
+xloss1 v2p loss1 vss sky130_fd_pr__res_high_po w=0.35 l=560
+xloss2 loss1 loss2 vss sky130_fd_pr__res_high_po w=0.35 l=560
+xloss3 loss2 loss3 vss sky130_fd_pr__res_high_po w=0.35 l=560
+xloss4 loss3 loss4 vss sky130_fd_pr__res_high_po w=0.35 l=560
+xloss5 loss4 loss5 vss sky130_fd_pr__res_high_po w=0.35 l=560
+xloss6 loss5 lossp vss sky130_fd_pr__res_high_po w=0.35 l=560
+xgloss lossp lossn test_en test_enb vdd vss tgate
+xloss7 lossn loss7 vss sky130_fd_pr__res_high_po w=0.35 l=560
+xloss8 loss7 loss8 vss sky130_fd_pr__res_high_po w=0.35 l=560
+xloss9 loss8 loss9 vss sky130_fd_pr__res_high_po w=0.35 l=560
+xloss10 loss9 loss10 vss sky130_fd_pr__res_high_po w=0.35 l=560
+xloss11 loss10 loss11 vss sky130_fd_pr__res_high_po w=0.35 l=560
+xloss12 loss11 v2n vss sky130_fd_pr__res_high_po w=0.35 l=560
 
 * test-mode oscillator and its detector
 xneg v2p v2n test_en nbias vdd vss negres
 xcmp v3p v3n test_en osc_out nbias vdd vss comparator
 
-* kick: the rising test_en edge steps v2p, and in normal mode test_en is low and quiet
-* 0.1 pf steps v2 by about 20 mv, and the loop grows from there
-xkick v2p test_en sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+* kick
+* the rising test_en edge steps v2p through 0.1 pf from a buffer on the filter's supply. in normal mode
+* the buffer holds the capacitor at vss, so neither the pin nor the supply reaches v2.
+xkickbuffer test_enb kick vdd vss inverter
+xkick v2p kick sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 .ends ladder_core
 
 * the common-mode loops are opened only by the stability bench, through ladder_core
