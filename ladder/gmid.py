@@ -4,7 +4,6 @@ import argparse
 import csv
 import math
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 from . import spice
 

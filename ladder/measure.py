@@ -1,8 +1,12 @@
 """Figures of the filter from simulated waveforms and spectra."""
 
 import math
+import numbers
 
 import numpy as np
+
+# a tone's bin must stand this far above each neighbouring bin
+TONE_MARGIN = 10.0
 
 
 class MeasureError(ValueError):
@@ -22,9 +26,32 @@ def _curve(axis, values, name="values", positive=True):
     return axis, values
 
 
+def _number(value, name, positive=True):
+    """A finite real setting, above zero where positive is true."""
+    if isinstance(value, (bool, str)) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+        raise MeasureError(f"{name} must be a finite number, not {value!r}")
+    if positive and value <= 0:
+        raise MeasureError(f"{name} must be above zero, not {value!r}")
+    return float(value)
+
+
+def _whole(value, name, least):
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral) or value < least:
+        raise MeasureError(f"{name} must be a whole number of at least {least}, not {value!r}")
+    return int(value)
+
+
+def _spectrum(time, signal, start, span, samples):
+    """Amplitude of each bin of the signal resampled uniformly over [start, start + span)."""
+    grid = start + np.arange(samples) * span / samples
+    uniform = np.interp(grid, time, signal)
+    return np.abs(np.fft.rfft(uniform - uniform.mean())) * 2 / samples
+
+
 def gain_at(frequency, gain_db, at_hz):
     """Gain interpolated in log frequency."""
     frequency, gain_db = _curve(frequency, gain_db, "gain")
+    at_hz = _number(at_hz, "the frequency")
     if not frequency[0] <= at_hz <= frequency[-1]:
         raise MeasureError(f"{at_hz:g} Hz is outside the swept {frequency[0]:g} to {frequency[-1]:g} Hz")
     return float(np.interp(math.log10(at_hz), np.log10(frequency), gain_db))
@@ -33,6 +60,7 @@ def gain_at(frequency, gain_db, at_hz):
 def edge(frequency, gain_db, level_db=-1.0):
     """First frequency at which the gain falls through level_db, absolute (not relative to DC)."""
     frequency, gain_db = _curve(frequency, gain_db, "gain")
+    level_db = _number(level_db, "the level", positive=False)
     if gain_db[0] < level_db:
         raise MeasureError(f"the gain starts at {gain_db[0]:.3f} dB, already below {level_db} dB")
     below = np.nonzero(gain_db < level_db)[0]
@@ -57,6 +85,9 @@ def passband(frequency, gain_db, to_hz=18e3):
 def integrated_noise(frequency, density, low_hz=100.0, high_hz=100e3):
     """RMS of a noise density (per root hertz) from low_hz to high_hz, by the trapezoid rule on the power."""
     frequency, density = _curve(frequency, density, "density")
+    low_hz, high_hz = _number(low_hz, "the lower limit"), _number(high_hz, "the upper limit")
+    if low_hz >= high_hz:
+        raise MeasureError(f"the band {low_hz:g} to {high_hz:g} Hz is empty")
     if np.any(density < 0):
         raise MeasureError("a noise density can't be negative")
     if frequency[0] > low_hz or frequency[-1] < high_hz:
@@ -70,23 +101,28 @@ def harmonics(time, signal, fundamental_hz, periods, orders=(1, 3)):
     """Amplitudes of the fundamental's harmonics over the last whole periods of a waveform.
 
     The waveform is resampled uniformly over exactly `periods` periods that end at its last point, so the
-    spectrum is coherent and no window is needed.
+    spectrum is coherent and no window is needed. A record whose fundamental does not stand TONE_MARGIN
+    above both neighbouring bins holds no tone to measure, and raises.
     """
     time, signal = _curve(time, signal, "signal", positive=False)
+    fundamental_hz = _number(fundamental_hz, "the fundamental")
+    periods = _whole(periods, "the number of periods", 2)
+    orders = [_whole(order, "a harmonic order", 1) for order in orders]
+    if not orders:
+        raise MeasureError("no harmonic order asked for")
     span = periods / fundamental_hz
     if time[-1] - time[0] < span * 0.999:
         raise MeasureError(f"the waveform lasts {time[-1] - time[0]:.4g} s, less than {periods} periods")
     samples = 64 * periods * max(orders)
-    grid = time[-1] - span + np.arange(samples) * span / samples
-    uniform = np.interp(grid, time, signal)
-    spectrum = np.fft.rfft(uniform - uniform.mean()) * 2 / samples
-    return {order: float(abs(spectrum[order * periods])) for order in orders}
+    spectrum = _spectrum(time, signal, time[-1] - span, span, samples)
+    tone = spectrum[periods]
+    if not tone > TONE_MARGIN * max(spectrum[periods - 1], spectrum[periods + 1]):
+        raise MeasureError(f"no tone at {fundamental_hz:g} Hz: its bin is not clearly above its neighbours")
+    return {order: float(spectrum[order * periods]) for order in orders}
 
 
 def hd3_dbc(time, signal, fundamental_hz, periods):
     found = harmonics(time, signal, fundamental_hz, periods)
-    if found[1] <= 0:
-        raise MeasureError("the fundamental is zero")
     return 20 * math.log10(max(found[3], 1e-30) / found[1])
 
 
@@ -101,19 +137,23 @@ def rejection_db(supply_ripple, output_ripple):
 def rising_edges(time, signal, threshold):
     """Times at which the signal rises through threshold, interpolated."""
     time, signal = _curve(time, signal, "signal", positive=False)
+    threshold = _number(threshold, "the threshold", positive=False)
     above = signal >= threshold
     k = np.nonzero(~above[:-1] & above[1:])[0]
     return time[k] + (threshold - signal[k]) * (time[k + 1] - time[k]) / (signal[k + 1] - signal[k])
 
 
-def envelope(time, signal, start, stop):
-    """Half the peak-to-peak of the signal between two times."""
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    inside = (time >= start) & (time <= stop)
-    if stop <= start or inside.sum() < 4:
+def _swing(time, signal, start, stop):
+    inside = slice(np.searchsorted(time, start, "left"), np.searchsorted(time, stop, "right"))
+    if stop <= start or inside.stop - inside.start < 4:
         raise MeasureError(f"no waveform between {start:.4g} and {stop:.4g} s")
     return float((signal[inside].max() - signal[inside].min()) / 2)
+
+
+def envelope(time, signal, start, stop):
+    """Half the peak-to-peak of the signal between two times."""
+    time, signal = _curve(time, signal, "signal", positive=False)
+    return _swing(time, signal, _number(start, "the start", False), _number(stop, "the stop", False))
 
 
 def oscillation(time, v3, osc_out, enable_time, threshold, skip=8, periods=16, largest_fall=0.20, settled=0.9):
@@ -121,54 +161,87 @@ def oscillation(time, v3, osc_out, enable_time, threshold, skip=8, periods=16, l
 
     The count window runs from the skip-th to the (skip + periods)-th rising edge of osc_out after the
     first one. An envelope that falls by more than largest_fall across the window is no start, because
-    the kick alone can ring through a whole count. The start is the first time after enable at which the
-    envelope over one period reaches `settled` of its value at the start of the window.
+    the kick alone can ring through a whole count. The start is the first time t after enable at which
+    the envelope over the period before it, [t - period, t] and not earlier than enable, reaches `settled`
+    of its value at the start of the window. A window that runs ahead of t would read up to a period early.
+
+    V3 must carry osc_out's tone: at least half of its AC power over the count window lies within one
+    bin of the count frequency. A flat or noisy V3 raises.
     """
+    time, v3 = _curve(time, v3, "V3", positive=False)
+    enable_time = _number(enable_time, "the enable time", positive=False)
+    skip, periods = _whole(skip, "skip", 0), _whole(periods, "the number of periods", 2)
+    largest_fall = _number(largest_fall, "the largest fall", positive=False)
+    settled = _number(settled, "the settled fraction")
+    if not (0 <= largest_fall < 1 and settled <= 1):
+        raise MeasureError("largest_fall must lie in [0, 1) and settled in (0, 1]")
+
+    # count window
     edges = rising_edges(time, osc_out, threshold)
     edges = edges[edges > enable_time]
     if len(edges) < skip + periods + 1:
         raise MeasureError(f"only {len(edges)} rising edges of osc_out after enable, {skip + periods + 1} needed")
     first, begin, end = edges[0], edges[skip], edges[skip + periods]
     period = (end - begin) / periods
-    at_start = envelope(time, v3, begin, begin + period)
-    at_end = envelope(time, v3, end - period, end)
+
+    # V3 against osc_out
+    power = _spectrum(time, v3, begin, end - begin, 64 * periods) ** 2
+    if not power.sum() > 0 or power[periods - 1:periods + 2].sum() < 0.5 * power.sum():
+        raise MeasureError("V3 holds no tone at the frequency of osc_out over the count window")
+    at_start = _swing(time, v3, begin, begin + period)
+    at_end = _swing(time, v3, end - period, end)
     started = at_end >= (1 - largest_fall) * at_start
-    time = np.asarray(time, dtype=float)
-    grid = time[(time >= enable_time) & (time <= begin)]
-    grown = next((t for t in grid if envelope(time, v3, t, t + period) >= settled * at_start), None)
-    if grown is None:
+
+    # trailing envelope, clipped at enable
+    ends = np.nonzero((time >= enable_time) & (time <= begin + period))[0]
+    starts = np.searchsorted(time, np.maximum(time[ends] - period, enable_time), "left")
+    pairs = np.column_stack((starts, ends + 1)).ravel()
+    padded = np.append(v3, v3[-1])
+    swing = (np.maximum.reduceat(padded, pairs)[::2] - np.minimum.reduceat(padded, pairs)[::2]) / 2
+    reached = np.nonzero((ends - starts >= 3) & (swing >= settled * at_start))[0]
+    if len(reached) == 0:
         raise MeasureError("the envelope never reaches its level at the start of the count")
+    grown = time[ends[reached[0]]]
     return {"start_s": float(grown - enable_time), "first_edge_s": float(first - enable_time),
             "envelope_start": at_start, "envelope_end": at_end,
             "started": bool(started), "count_window_s": float(end - begin)}
 
 
-def growth(time, v2, v3, capacitance_ratio=2.0, low=1e-8, high=1e-1):
-    """Negative-conductance ratio M of the self-test loop, from the growth of its stored energy.
+def growth_rate(time, v2, v3, capacitance_ratio=2.0, low=1e-8, high=1e-1):
+    """Growth rate sigma and natural frequency omega0 (both in 1/s) of the self-test loop.
 
-    The energy C1 V2^2 + C2 V3^2 grows as exp(2 sigma t), and for a loss on the V2 node alone
-    sigma / omega0 = (M - 1) sqrt(C2 / C1) / 2. The fit uses the part of the run where the energy lies
-    between low and high times its largest value, before the pair's limiting sets in.
+    The energy C1 v2^2 + C2 v3^2 grows as exp(2 sigma t). v2 and v3 are taken about the state at the first
+    sample, which is the loop's equilibrium because the run starts at the operating point and is nudged
+    only after it. Mismatch moves that equilibrium by a few mV, far above the nudge, so the energy about
+    zero would be the offset's. The fit uses the stretch in which the energy last climbs from low to high
+    times its largest value, ending where it first reaches high, before the pair's limiting sets in.
     """
     time = np.asarray(time, dtype=float)
     v2 = np.asarray(v2, dtype=float)
     v3 = np.asarray(v3, dtype=float)
-    if not (time.shape == v2.shape == v3.shape) or len(time) < 16:
+    if not (time.ndim == 1 and time.shape == v2.shape == v3.shape) or len(time) < 16:
         raise MeasureError("time, v2 and v3 need the same length, sixteen points or more")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(v2)) and np.all(np.isfinite(v3))):
         raise MeasureError("a waveform holds a value that is not finite")
-    if capacitance_ratio <= 0:
-        raise MeasureError("the capacitance ratio must be positive")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise")
+    capacitance_ratio = _number(capacitance_ratio, "the capacitance ratio")
+    if not 0 < low < high <= 1:
+        raise MeasureError("the growth window needs 0 < low < high <= 1")
+
+    v2 = v2 - v2[0]
+    v3 = v3 - v3[0]
     energy = v2 ** 2 + capacitance_ratio * v3 ** 2
     peak = energy.max()
     if peak <= 0:
         raise MeasureError("the loop holds no energy")
-    inside = np.nonzero((energy >= low * peak) & (energy <= high * peak))[0]
-    if len(inside) < 16:
+    end = np.nonzero(energy >= high * peak)[0][0] - 1
+    begin = np.nonzero(energy[:end + 1] < low * peak)[0][-1] + 1
+    if end - begin < 15:
         raise MeasureError("too little of the run lies in the growth window")
-    begin, end = inside[0], inside[-1]
-    if end <= begin or np.any(energy[end:] < low * peak):
-        raise MeasureError("the energy does not grow through the window")
+    if np.any(energy[end:] < low * peak):
+        raise MeasureError("the energy falls back after the growth window")
+
     part = v3[begin:end + 1]
     k = np.nonzero(np.sign(part[:-1]) * np.sign(part[1:]) < 0)[0]
     if len(k) < 2:
@@ -180,5 +253,66 @@ def growth(time, v2, v3, capacitance_ratio=2.0, low=1e-8, high=1e-1):
     sigma = slope / 2
     if sigma <= 0:
         raise MeasureError("the energy does not grow")
-    omega0 = math.hypot(omega, sigma)
+    return float(sigma), float(math.hypot(omega, sigma))
+
+
+def decay_rate(time, v2, v3, capacitance_ratio=2.0, floor=1e-4, onset=0.1):
+    """Decay rate sigma (below zero) and omega0 of a self-test loop that does not sustain.
+
+    As in growth_rate, v2 and v3 are taken about the first sample. The energy must peak within the
+    first `onset` of the record, just after the nudge, and the fit runs from that peak until the energy
+    first falls below floor times it, or to the end of the run once it has halved. A loop that grows first and then dies is neither a growth nor a
+    decay, and raises.
+    """
+    time = np.asarray(time, dtype=float)
+    v2 = np.asarray(v2, dtype=float)
+    v3 = np.asarray(v3, dtype=float)
+    if not (time.ndim == 1 and time.shape == v2.shape == v3.shape) or len(time) < 16:
+        raise MeasureError("time, v2 and v3 need the same length, sixteen points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(v2)) and np.all(np.isfinite(v3))):
+        raise MeasureError("a waveform holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise")
+    capacitance_ratio = _number(capacitance_ratio, "the capacitance ratio")
+    if not 0 < floor < 1 or not 0 < onset < 1:
+        raise MeasureError("the decay needs 0 < floor < 1 and 0 < onset < 1")
+
+    v2 = v2 - v2[0]
+    v3 = v3 - v3[0]
+    energy = v2 ** 2 + capacitance_ratio * v3 ** 2
+    begin = int(np.argmax(energy))
+    peak = energy[begin]
+    if peak <= 0:
+        raise MeasureError("the loop holds no energy")
+    if time[begin] - time[0] > onset * (time[-1] - time[0]):
+        raise MeasureError("the energy peaks late in the run, so it is no decay from the nudge")
+    below = np.nonzero(energy[begin:] < floor * peak)[0]
+    end = begin + below[0] if len(below) else len(energy) - 1
+    if energy[end] > 0.5 * peak:
+        raise MeasureError("the energy does not fall to half its peak within the run")
+    if end - begin < 15:
+        raise MeasureError("too little of the run lies in the decay window")
+
+    part = v3[begin:end + 1]
+    k = np.nonzero(np.sign(part[:-1]) * np.sign(part[1:]) < 0)[0]
+    if len(k) < 2:
+        raise MeasureError("less than half a period of V3 in the decay window")
+    crossings = time[begin + k] - part[k] * (time[begin + k + 1] - time[begin + k]) / (part[k + 1] - part[k])
+    omega = math.pi / np.mean(np.diff(crossings))
+    span = time[begin:end + 1]
+    sigma = np.polyfit(span - span[0], np.log(energy[begin:end + 1]), 1)[0] / 2
+    if sigma >= 0:
+        raise MeasureError("the energy does not decay")
+    return float(sigma), float(math.hypot(omega, sigma))
+
+
+def growth(time, v2, v3, capacitance_ratio=2.0, low=1e-8, high=1e-1):
+    """M of a loop whose loss on V2 equals the unit's Gm, where sigma / omega0 = (M - 1) sqrt(C2 / C1) / 2."""
+    sigma, omega0 = growth_rate(time, v2, v3, capacitance_ratio, low, high)
     return 1 + 2 * sigma / (omega0 * math.sqrt(capacitance_ratio))
+
+
+def negative_conductance_ratio(sigma, c1, loss):
+    """M from the growth rate of a loop whose loss G sits on V2 with C1: sigma = (M - 1) G / (2 C1)."""
+    sigma, c1, loss = _number(sigma, "sigma", False), _number(c1, "C1"), _number(loss, "the loss")
+    return 1 + 2 * sigma * c1 / loss

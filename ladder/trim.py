@@ -1,6 +1,8 @@
 """Test procedure: the count of the self-test oscillation turned into a trim code."""
 
 import json
+import math
+import numbers
 import re
 from pathlib import Path
 
@@ -23,44 +25,64 @@ class TrimError(ValueError):
     pass
 
 
+def _number(value, name):
+    """A finite real above zero."""
+    if isinstance(value, (bool, str)) or not isinstance(value, numbers.Real) or not math.isfinite(value) or value <= 0:
+        raise TrimError(f"{name} must be a finite number above zero, not {value!r}")
+    return float(value)
+
+
+def _code(code):
+    if isinstance(code, bool) or not isinstance(code, numbers.Integral) or not 0 <= code <= 15:
+        raise TrimError(f"code {code!r} is not a whole number from 0 to 15")
+    return int(code)
+
+
 def array_capacitance(path, code):
     """Differential capacitance of a netlisted trim array at a code: the fixed part, the branches that are
     switched in, and the branches that are off, in series with their open switch."""
-    if not 0 <= code <= 15:
-        raise TrimError(f"code {code} is outside 0 to 15")
-    text = Path(path).read_text()
+    code = _code(code)
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise TrimError(f"no trim array to read: {error}") from None
     mims, switches = [], {}
     for line in text.split("\n"):
         words = line.split("$")[0].split()
         if len(words) < 3 or not words[0].lower().startswith("x"):
             continue
         settings = dict(re.findall(r"(\w+)=([-+.\deE]+)", " ".join(words)))
-        if "sky130_fd_pr__cap_mim_m3_1" in words:
-            area = (float(settings["w"]) + MIM_EDGE_UM) * (float(settings["l"]) + MIM_EDGE_UM)
-            mims.append((words[1], words[2], MIM_DENSITY * area))
-        elif "sky130_fd_pr__nfet_01v8" in words:
-            junction = (JUNCTION_AREA * float(settings["ad"]) + JUNCTION_PERIMETER * float(settings["pd"])
-                        + OVERLAP_PER_UM * float(settings["w"]))
-            switches[words[1]] = (words[2], junction)
-    if not mims or not switches:
-        raise TrimError(f"{path} holds no trim array")
+        try:
+            if "sky130_fd_pr__cap_mim_m3_1" in words:
+                area = (float(settings["w"]) + MIM_EDGE_UM) * (float(settings["l"]) + MIM_EDGE_UM)
+                mims.append((words[1], words[2], _number(MIM_DENSITY * area, f"{words[0]}'s capacitance")))
+            elif "sky130_fd_pr__nfet_01v8" in words:
+                junction = (JUNCTION_AREA * float(settings["ad"]) + JUNCTION_PERIMETER * float(settings["pd"])
+                            + OVERLAP_PER_UM * float(settings["w"]))
+                switches[words[1]] = (words[2], _number(junction, f"{words[0]}'s junction"))
+        except (KeyError, ValueError) as error:
+            raise TrimError(f"{path}: {words[0]} lacks a size or has a bad one ({error})") from None
     fixed = sum(c for top, bottom, c in mims if {top, bottom} == {"p", "n"})
     branch = {}
     for top, bottom, c in mims:
         if {top, bottom} != {"p", "n"}:
+            if not {top, bottom} & {"p", "n"}:
+                raise TrimError(f"{path}: a capacitor between {top} and {bottom} touches neither p nor n")
             side, plate = (top, bottom) if top in ("p", "n") else (bottom, top)
             branch[side, plate] = branch.get((side, plate), 0.0) + c
+    if not branch:
+        raise TrimError(f"{path} holds no trim array")
     grounded = {"p": 0.0, "n": 0.0}
     for (side, plate), c in branch.items():
         if plate not in switches:
             raise TrimError(f"{path}: the branch plate {plate} has no switch")
         gate, junction = switches[plate]
-        on = code >> int(gate.lstrip("t")) & 1
+        if not re.fullmatch(r"t[0-3]", gate):
+            raise TrimError(f"{path}: the switch on {plate} is driven from {gate}, not a trim bit")
+        on = code >> int(gate[1]) & 1
         grounded[side] += c if on else c * junction / (c + junction)
 
     # the two grounded sides act in series across the pair
-    if grounded["p"] + grounded["n"] == 0:
-        return fixed
     return fixed + grounded["p"] * grounded["n"] / (grounded["p"] + grounded["n"])
 
 
@@ -68,6 +90,8 @@ def capacitance(code, node=1, parasitic=None):
     """C(k) of the procedure: the netlisted array of one node plus its fixed node capacitance."""
     if parasitic is None:
         parasitic = calibration()["parasitic_farad"]
+    if parasitic != 0:
+        _number(parasitic, "the parasitic capacitance")
     return array_capacitance(ROOT / f"spice/cap_c{node}.spice", code) + parasitic
 
 
@@ -81,14 +105,15 @@ def calibration():
 
 
 def oscillation_frequency(count, clock_hz, periods=16):
-    if not isinstance(count, int) or isinstance(count, bool):
+    if not isinstance(count, numbers.Integral) or isinstance(count, bool):
         raise TrimError(f"the count {count!r} is not an integer")
     if count <= 0:
         raise TrimError("a count of 0: the counter saw no oscillation")
     if count >= SATURATED:
         raise TrimError("a saturated count (16'hFFFF): the measurement timed out")
-    if clock_hz <= 0:
-        raise TrimError("the tester clock must be positive")
+    clock_hz = _number(clock_hz, "the tester clock")
+    if not isinstance(periods, numbers.Integral) or isinstance(periods, bool) or periods < 1:
+        raise TrimError(f"the count window of {periods!r} periods is not a whole number above zero")
     frequency = periods * clock_hz / count
     if not LOWEST_HZ <= frequency <= HIGHEST_HZ:
         raise TrimError(f"f_osc = {frequency / 1e3:.2f} kHz is outside {LOWEST_HZ / 1e3:g} to {HIGHEST_HZ / 1e3:g} kHz")
@@ -96,13 +121,23 @@ def oscillation_frequency(count, clock_hz, periods=16):
 
 
 def predicted_edges(f_osc, k, capacitances, test_code=TEST_CODE):
+    """The -1 dB frequency at each code, K f_osc C(test_code) / C(k)."""
+    f_osc, k = _number(f_osc, "f_osc"), _number(k, "K")
+    test_code = _code(test_code)
+    try:
+        capacitances = [_number(c, "C(k)") for c in capacitances]
+    except TypeError:
+        raise TrimError("C(k) must be a sequence of sixteen numbers") from None
+    if len(capacitances) != 16:
+        raise TrimError(f"C(k) needs sixteen values, not {len(capacitances)}")
+    if any(higher <= lower for lower, higher in zip(capacitances, capacitances[1:])):
+        raise TrimError("C(k) must rise with the code")
     return [k * f_osc * capacitances[test_code] / c for c in capacitances]
 
 
 def choose(f_osc, k, capacitances, target_hz=prototype.EDGE_HZ, test_code=TEST_CODE):
     """The code whose predicted -1 dB frequency is nearest the target, and that prediction."""
-    if len(capacitances) != 16 or min(capacitances) <= 0:
-        raise TrimError("C(k) needs sixteen positive values")
+    target_hz = _number(target_hz, "the target")
     edges = predicted_edges(f_osc, k, capacitances, test_code)
     code = min(range(16), key=lambda code: abs(edges[code] - target_hz))
     return code, edges[code]

@@ -18,22 +18,33 @@ def test_ladder_normalised_to_the_one_db_edge():
 
 def test_time_constants():
     design = prototype.design()
-    assert design.tau[0] == pytest.approx(6.353e-6, rel=2e-4)
-    assert design.tau[1] == pytest.approx(12.706e-6, rel=2e-4)
-    assert design.tau[2] == pytest.approx(design.tau[0])
+    assert design.tau[0] == pytest.approx(6.353e-6, rel=2e-4, abs=0)
+    assert design.tau[1] == pytest.approx(12.706e-6, rel=2e-4, abs=0)
+    assert design.tau[2] == pytest.approx(design.tau[0], rel=1e-12, abs=0)
 
 
 def test_design_values():
     design = prototype.design()
-    assert design.gm == pytest.approx(629.6e-9, rel=1e-3)
-    assert design.c2 == pytest.approx(8.0e-12, rel=1e-3)
-    assert design.c3_less_load == pytest.approx(3.0e-12, rel=1e-3)
-    assert design.capacitance(1, 0) == pytest.approx(0.70 * 4e-12)
-    assert design.capacitance(3, 15) == pytest.approx(1.42 * 4e-12)
+    assert design.gm == pytest.approx(629.6e-9, rel=1e-4, abs=0)
+    assert design.c1 == pytest.approx(4.0e-12, rel=1e-12, abs=0)
+    assert design.c2 == pytest.approx(8.0e-12, rel=1e-12, abs=0)
+    assert design.c3 == pytest.approx(4.0e-12, rel=1e-12, abs=0)
+    assert design.c3_less_load == pytest.approx(3.0e-12, rel=1e-12, abs=0)
+    assert design.capacitance(1, 0) == pytest.approx(0.70 * 4e-12, rel=1e-12, abs=0)
+    assert design.capacitance(2, 0) == pytest.approx(0.70 * 8e-12, rel=1e-12, abs=0)
+    assert design.capacitance(2, 8) == pytest.approx((0.70 + 8 * 0.048) * 8e-12, rel=1e-12, abs=0)
+    assert design.capacitance(3, 0) == pytest.approx(0.70 * 4e-12, rel=1e-12, abs=0)
+    assert design.capacitance(3, 15) == pytest.approx(1.42 * 4e-12, rel=1e-12, abs=0)
 
 
 def test_prototype_meets_its_mask():
     assert prototype.magnitude_db(20e3, 3) == pytest.approx(-1.0, abs=1e-9)
+    assert prototype.magnitude_db(120e3, 3) == pytest.approx(-10 * math.log10(1 + (10 ** 0.1 - 1) * 6 ** 6), abs=1e-9)
     assert prototype.magnitude_db(120e3, 3) < -38
-    assert prototype.pole_radius(3) == pytest.approx(1 / 0.798355 * 1.0, rel=1e-5)
-    assert prototype.epsilon() == pytest.approx(math.sqrt(10 ** 0.1 - 1))
+    assert prototype.pole_radius(3) == pytest.approx(1 / 0.798355 * 1.0, rel=1e-5, abs=0)
+    assert prototype.epsilon() == pytest.approx(math.sqrt(10 ** 0.1 - 1), rel=1e-12, abs=0)
+
+
+def test_order_rises_with_a_steeper_mask():
+    assert prototype.order(stopband_db=45.0) == 4
+    assert prototype.order(stopband_hz=60e3) == 5
