@@ -1,6 +1,5 @@
 * common-mode loop gain of each integrator at trim codes 0 and 15
 .include spice/integ1.spice
-.include spice/integ2.spice
 .include spice/integ3.spice
 .include spice/orchard_ladder.spice
 .param vdd=1.8
@@ -68,8 +67,27 @@ foreach code 0 15
     if abs(start) > 30
       let margin = -180
     end
-    echo integ$loop code $code: crossover_hz = $&crossover dc_phase = $&start
+
+    * the loop gain must stay below 1 from the crossover up to 100 mhz
+    let above = real(frequency) gt crossover
+    let peak_above = vecmax(magnitude*above)
+    if peak_above >= 1
+      let margin = -180
+    end
+
+    * gain margin where the phase first reaches -180 degrees above the crossover. a loop whose phase
+    * never gets there takes it where its phase is lowest above the crossover.
+    let lowest_phase = vecmin(phase + 1e6*(1 - above))
+    if lowest_phase <= -180 and crossover_phase > -180
+      meas ac phase_crossover when phase=-180 fall=1 from=crossover
+      meas ac margin_gain find magnitude at=phase_crossover
+    else
+      let margin_gain = vecmax(magnitude*above*(phase eq lowest_phase))
+    end
+    let gain_margin = -20*log10(margin_gain)
+    echo integ$loop code $code: crossover_hz = $&crossover dc_phase = $&start peak_above_crossover = $&peak_above lowest_phase = $&lowest_phase
     echo phase_margin_deg = $&margin
+    echo gain_margin_db = $&gain_margin
     destroy all
   end
 end

@@ -1,6 +1,5 @@
 * node gains, unit phase and state peaks
 .include spice/integ1.spice
-.include spice/integ2.spice
 .include spice/integ3.spice
 .include spice/orchard_ladder.spice
 .param vdd=1.8
@@ -43,7 +42,8 @@ rtrim1 0 t1 1k
 rtrim2 0 t2 1k
 etrim trimdrive 0 vdd 0 1
 rtrim3 trimdrive t3 1k
-rtest 0 test_en 1k
+vtest testdrive 0 dc 0 ac 0
+rtest testdrive test_en 1k
 
 .control
 ac dec 40 1m 1meg
@@ -66,5 +66,15 @@ meas ac v3_peak max gain_v3 from=1k to=200k
 meas ac v4_peak max gain_v4 from=1k to=200k
 let gm_na = gm_at_1k*1e9
 echo gm_na_per_v = $&gm_na
+
+* test_en pin to the output in normal mode, every other source quiet
+alter vdrivep ac = 0
+alter vdriven ac = 0
+alter vinp ac = 0
+alter vinn ac = 0
+alter vtest ac = 1
+ac lin 1 25k 25k
+let coupling = db(mag(v(outp)-v(outn))/mag(v(testdrive)))
+echo test_pin_coupling_db = $&coupling
 .endc
 .end

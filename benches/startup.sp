@@ -1,6 +1,5 @@
 * start-up from a 100 us supply ramp
 .include spice/integ1.spice
-.include spice/integ2.spice
 .include spice/integ3.spice
 .include spice/orchard_ladder.spice
 .param vdd=1.8
@@ -24,8 +23,9 @@ rtrim2 0 t2 1k
 rtest 0 test_en 1k
 
 .control
-save vsupply#branch vcm outp outn xdut.xcore.v2p xdut.xcore.v2n xdut.xcore.v3p xdut.xcore.v3n
+save vdd vsupply#branch vcm outp outn xdut.xcore.v2p xdut.xcore.v2n xdut.xcore.v3p xdut.xcore.v3n
 tran 0.1u 400u 0 0.2u uic
-wrdata startup.txt -i(vsupply) v(vcm) 0.5*(v(outp)+v(outn)) 0.5*(v(xdut.xcore.v2p)+v(xdut.xcore.v2n)) 0.5*(v(xdut.xcore.v3p)+v(xdut.xcore.v3n))
+let supply_current = -i(vsupply)
+wrdata startup.txt v(vdd) supply_current v(vcm) 0.5*(v(outp)+v(outn)) 0.5*(v(xdut.xcore.v2p)+v(xdut.xcore.v2n)) 0.5*(v(xdut.xcore.v3p)+v(xdut.xcore.v3n))
 .endc
 .end
