@@ -1,12 +1,12 @@
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 
-.PHONY: all trimmed gmid counter caps calibrate test check clean
+.PHONY: all trimmed gmid counter caps calibrate crossings peak layout test check clean
 
 all: trimmed
 
 # the main job: self-test, trim and the trimmed filter's figures at typical
-trimmed: gmid counter
+trimmed: gmid counter layout
 	signoff sim signoff/filter.toml trimmed --corner tt
 
 gmid: build/gmid/pfet_01v8_tt.csv
@@ -20,13 +20,28 @@ include rtl/counter.mk
 caps:
 	$(PYTHON) -m ladder.caparray
 
-calibrate: counter
-	$(PYTHON) -m ladder.calibrate
+CALIBRATION_RUN := build/signoff/calibration.sim.calibrate/spec/calibrate/tt
+
+calibrate: gmid counter layout
+	signoff sim characterise/calibration.toml calibrate --corner tt --samples 0
+	cp $(CALIBRATION_RUN)/calibration.json ladder/calibration.json
+
+# outside ci, each written to a generated page in doc/: the shortest benches at the four crossings, and
+# the states' peaks with the devices' saturation margins at ss_cold
+crossings: gmid counter layout
+	$(PYTHON) crossings/record.py crossings
+
+peak: gmid counter layout
+	$(PYTHON) crossings/record.py peak
+
+# integ2 as drawn, rebuilt every time from the netlists' sizes
+layout:
+	$(PYTHON) layout/integ2.py build/gds/integ2.gds
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: gmid counter test
+check: gmid counter test layout
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    signoff run $$config || exit 1; \

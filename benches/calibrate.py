@@ -1,12 +1,18 @@
-"""Sets the procedure's K and the fixed node capacitance by simulation at typical (writes ladder/calibration.json)."""
+"""The procedure's K and fixed node capacitance, fitted to the simulated edges at typical.
+
+Run through signoff (make calibrate), so that the fit sees the netlist that the acceptance benches
+simulate. It writes calibration.json into its run folder, and make calibrate copies it to ladder/.
+"""
 
 import json
+import os
+import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from benches import common
-from ladder import measure, trim
+from ladder import measure, spice, trim
 
 CODES = (0, 4, 8, 12, 15)
 
@@ -34,22 +40,31 @@ def fit(f_osc, edges):
 
 
 def main(jobs=5):
-    run = common.test_mode("calibrate_test_mode")
-    if run["count"] is None:
-        raise SystemExit("calibrate: the counter never raised done")
-    f_osc = trim.oscillation_frequency(run["count"], common.CLOCK_HZ)
-    with ThreadPoolExecutor(jobs) as pool:
-        edges = dict(zip(CODES, pool.map(edge_at, CODES)))
+    if "SIGNOFF_NETLIST" not in os.environ or os.environ.get("SIGNOFF_CORNER") != "tt":
+        print("calibrate: run through signoff at tt (make calibrate)", file=sys.stderr)
+        return 1
+    try:
+        run = common.test_mode("calibrate_test_mode")
+        if run["count"] is None:
+            raise spice.SimulationError("the counter never raised done")
+        f_osc = trim.oscillation_frequency(run["count"], common.CLOCK_HZ)
+        with ThreadPoolExecutor(jobs) as pool:
+            edges = dict(zip(CODES, pool.map(edge_at, CODES)))
+    except (spice.SimulationError, ValueError) as error:
+        print(f"calibrate: {error}", file=sys.stderr)
+        return 1
     k, parasitic, error = fit(f_osc, edges)
     found = {"k": round(k, 5), "parasitic_farad": parasitic, "count": run["count"], "f_osc_hz": f_osc,
              "edges_hz": {str(code): edge for code, edge in edges.items()}, "largest_error": error,
-             "corner": "tt, 27 C, 1.80 V, schematic",
-             "generator": "python3 -m ladder.calibrate (make calibrate)"}
-    trim.CALIBRATION.write_text(json.dumps(found, indent=2) + "\n")
-    print(f"k = {k:.5f}")
-    print(f"parasitic_ff = {parasitic * 1e15:.1f}")
-    print(f"largest_error_pct = {error * 100:.3f}")
+             "corner": "tt, 27 C, 1.80 V", "netlist": common.netlist_description(),
+             "netlist_sha256": common.netlist_fingerprint(),
+             "generator": "python3 -m benches.calibrate, through signoff (make calibrate)"}
+    (common.folder(".") / "calibration.json").write_text(json.dumps(found, indent=2) + "\n")
+    common.say("k", k)
+    common.say("parasitic_ff", parasitic * 1e15)
+    common.say("largest_error_pct", error * 100)
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

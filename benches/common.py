@@ -1,6 +1,9 @@
 """Pieces that the command benches share: the filter in its test fixture, the counter, and the runs."""
 
+import hashlib
+import json
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -9,12 +12,15 @@ import numpy as np
 from ladder import spice
 
 ROOT = spice.ROOT
-LEVELS = ["spice/integ1.spice", "spice/integ2.spice", "spice/integ3.spice", "spice/orchard_ladder.spice"]
+LEVELS = ["spice/integ1.spice", "spice/integ3.spice", "spice/orchard_ladder.spice"]
 COUNTER = ROOT / "build/rtl/osc_counter_cosim.vvp"
 CLOCK_HZ = 1e6
 ENABLE_S = 60e-6
 TEST_STOP_S = 4e-3
 STEP_S = 0.2e-6
+GROWTH_START_S = 300e-6
+GROWTH_NUDGE_S = 310e-6
+GROWTH_STOP_S = 1.8e-3
 SOURCE_OHM = "10k"
 PIN_OHM = "1k"
 
@@ -36,6 +42,7 @@ def head(title):
     """
     levels = "".join(f'.include "{ROOT / level}"\n' for level in LEVELS)
     if "SIGNOFF_NETLIST" in os.environ:
+        extracted_integ2(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
         cells = spice.signoff_netlist()
     else:
         levels_names = {Path(level).stem for level in LEVELS}
@@ -43,11 +50,58 @@ def head(title):
     return f"* {title}\n{spice.signoff_header()}{cells}{levels}"
 
 
-def fixture(code, test_enable_s=None, vdd_ac="", input_ac=True, input_wave=""):
+def _netlist_texts():
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if not path:
+        raise spice.SimulationError("SIGNOFF_NETLIST is not set: run this bench through signoff")
+    return [Path(path).read_text()] + [(ROOT / level).read_text() for level in LEVELS]
+
+
+def netlist_fingerprint():
+    """SHA-256 of the simulated netlist (signoff's cells and the levels), comments and spacing left out."""
+    digest = hashlib.sha256()
+    for text in _netlist_texts():
+        for line in text.lower().split("\n"):
+            line = " ".join(line.split("$")[0].split())
+            if line and not line.startswith("*"):
+                digest.update(line.encode() + b"\n")
+    return digest.hexdigest()
+
+
+def netlist_description():
+    cells = re.findall(r"^\.subckt\s+(\S+)", _netlist_texts()[0], re.M | re.I)
+    return "cells " + " ".join(cells) + " from signoff's netlist; levels " + " ".join(LEVELS)
+
+
+def check_calibration():
+    """The procedure's calibration must come from the netlist that is simulated now."""
+    found = json.loads((ROOT / "ladder/calibration.json").read_text())
+    if found.get("netlist_sha256") != netlist_fingerprint():
+        raise spice.SimulationError("ladder/calibration.json was fitted on another netlist: run make calibrate")
+
+
+def extracted_integ2(netlist):
+    """integ2 must come as its extraction: one flat subcircuit holding the wiring capacitance."""
+    found = re.search(r"^\.subckt\s+integ2\b(.*?)^\.ends", netlist, re.M | re.S | re.I)
+    if not found:
+        raise spice.SimulationError("the netlist holds no integ2: its layout must be listed and extracted")
+    lines = [line.split() for line in found[1].lower().split("\n")[1:] if line.strip() and not line.startswith("*")]
+    children = {"gm_unit", "cmfb", "cap_c2"}
+    if any(words[0].startswith("x") and children & set(words) for words in lines):
+        raise spice.SimulationError("integ2 is its schematic, not its extracted layout")
+    if not any(words[0].startswith("c") for words in lines):
+        raise spice.SimulationError("integ2 holds no wiring capacitance: it is not an extraction")
+
+
+def fixture(code, test_enable_s=None, vdd_ac="", input_ac=True, input_wave="", supply_step_s=None):
     """The filter driven from 10 kohm around its own vcm, each output loaded with 2 pF, and the trim and
-    test_en pins driven through 1 kohm with 10 ns edges."""
+    test_en pins driven through 1 kohm with 10 ns edges. supply_step_s adds a 1 mV supply step then."""
     vdd = supply()
-    lines = [f"vsupply vdd 0 dc {{vdd}} {vdd_ac}",
+    if supply_step_s is not None:
+        lines = [f"vsupply vdd 0 dc {{vdd}} pwl(0 {vdd} {supply_step_s:.9g} {vdd} {supply_step_s + 10e-9:.9g} {vdd + 1e-3})"]
+    else:
+        lines = [f"vsupply vdd 0 dc {{vdd}} {vdd_ac}"]
+    lines += [
              "xdut inp inn outp outn vcm t0 t1 t2 t3 test_en osc_out vdd 0 orchard_ladder",
              "* driving stage around vcm, which it only senses",
              "ecommon common 0 vcm 0 1",
@@ -59,10 +113,7 @@ def fixture(code, test_enable_s=None, vdd_ac="", input_ac=True, input_wave=""):
         level = vdd if code >> bit & 1 else 0.0
         lines += [f"vtrim{bit} trim{bit} 0 dc {level} pwl(0 0 1u 0 {1e-6 + 10e-9:.9g} {level})",
                   f"rtrim{bit} trim{bit} t{bit} {PIN_OHM}"]
-    if test_enable_s == "nudge":
-        # test mode from the operating point, nudged by a 1 mv step through the kick capacitor
-        lines.append(f"vtest testdrive 0 dc {{vdd}} pwl(0 {vdd} 20u {vdd} 20.01u {vdd + 1e-3})")
-    elif test_enable_s is None:
+    if test_enable_s is None:
         lines.append("vtest testdrive 0 dc 0")
     else:
         lines.append(f"vtest testdrive 0 dc 0 pwl(0 0 {test_enable_s} 0 {test_enable_s + 10e-9:.9g} {vdd})")
@@ -133,6 +184,7 @@ wrdata oscillation.txt v(xdut.xcore.v3p)-v(xdut.xcore.v3n) v(osc_out)
 def trimmed_code(name="test_mode"):
     """The code that the test procedure picks from the self-test, with everything the bench reports of it."""
     from ladder import measure, trim
+    check_calibration()
     run = test_mode(name)
     result = {"count": run["count"]}
     try:
@@ -203,20 +255,67 @@ def _complex_table(path):
     return table[:, 0], table[:, 1], table[:, 2]
 
 
+def loss_replica():
+    """A copy of the test-mode loss as netlisted in the top level, its switch on, across 10 mV about vcm."""
+    text = (ROOT / "spice/orchard_ladder.spice").read_text()
+    found = re.search(r"^\* test-mode loss\n(.*?)\n\n", text, re.M | re.S)
+    if not found:
+        raise spice.SimulationError("spice/orchard_ladder.spice holds no test-mode loss")
+    names = {"v2p": "replica_p", "v2n": "replica_n", "test_en": "vdd", "test_enb": "0", "vdd": "vdd", "vss": "0"}
+    lines = []
+    for line in found[1].split("\n"):
+        if line.startswith("*") or not line.strip():
+            continue
+        words = line.split()
+        model = next(k for k, word in enumerate(words) if word.startswith("sky130_") or word == "tgate")
+        nodes = [names.get(node, f"replica_{node}") for node in words[1:model]]
+        lines.append(" ".join([f"{words[0]}_replica"] + nodes + words[model:]))
+    if not any("res_high_po" in line for line in lines):
+        raise spice.SimulationError("the test-mode loss holds no resistor")
+    return ("* replica of the test-mode loss\n" + "\n".join(lines)
+            + "\nereplica_n replica_n 0 vcm 0 1\nvreplica replica_p replica_n dc 0.01\n")
+
+
 def growth_run(name="growth"):
-    """The negative-conductance ratio M, from the loop's growth after a tiny nudge at the test code."""
+    """M, negres's conductance over the test-mode loss, from the loop's growth at the test code:
+    sigma = (M - 1) G / (2 C1). G comes from a replica of the loss in the same run, and C1 is the
+    netlisted array alone, without the node's parasitics, so M reads low: a dead negres reads about
+    0.2, where the loss alone would give 0. A loop that decays gives M below 1.
+
+    Test mode starts from the normal-mode operating point, which always converges, while a switched
+    resistor damps V2 through a capacitor. The damping carries no DC current, so the loop settles at its
+    own test-mode equilibrium, and a 1 mV supply step, which the kick buffer passes to V2, nudges it once
+    the damping is off. An operating point taken in test mode failed under mismatch and left the loop
+    already oscillating.
+    """
     from ladder import measure, trim
     where = folder(name)
-    deck = (head(f"self-test growth at code {trim.TEST_CODE}") + fixture(trim.TEST_CODE, "nudge", input_ac=False)
-            + """.option vntol=1e-12 abstol=1e-16
+    deck = (head(f"self-test growth at code {trim.TEST_CODE}")
+            + fixture(trim.TEST_CODE, 20e-6, input_ac=False, supply_step_s=GROWTH_NUDGE_S)
+            + loss_replica() + f"""* damping of the bench, off before the record starts
+sdamp xdut.xcore.v2p damp_middle damp_control 0 damper
+cdamp damp_middle xdut.xcore.v2n 10n
+vdamp damp_control 0 pwl(0 1 {GROWTH_START_S:.9g} 1 {GROWTH_START_S + 100e-9:.9g} 0)
+.model damper sw vt=0.5 vh=0.1 ron=1meg roff=1e15
+.option vntol=1e-12 abstol=1e-16
 .control
-save v(xdut.xcore.v2p) v(xdut.xcore.v2n) v(xdut.xcore.v3p) v(xdut.xcore.v3n)
-tran 0.1u 600u 20u 0.1u
+save v(xdut.xcore.v2p) v(xdut.xcore.v2n) v(xdut.xcore.v3p) v(xdut.xcore.v3n) vreplica#branch
+tran 0.1u {GROWTH_STOP_S:.9g} {GROWTH_START_S:.9g} 0.1u
+let loss_s = abs(vreplica#branch[0]) / 0.01
+echo loss_s = $&loss_s
 wrdata growth.txt v(xdut.xcore.v2p)-v(xdut.xcore.v2n) v(xdut.xcore.v3p)-v(xdut.xcore.v3n)
 .endc
 .end
 """)
-    spice.run(deck, where, "growth")
+    text = spice.run(deck, where, "growth")
+    loss = spice.values(text, ["loss_s"])["loss_s"]
     time, v2, v3 = spice.read_table(where / "growth.txt", 2)
     arrays = [trim.array_capacitance(ROOT / f"spice/cap_c{node}.spice", trim.TEST_CODE) for node in (1, 2)]
-    return measure.growth(time, v2, v3, arrays[1] / arrays[0])
+    try:
+        sigma, _ = measure.growth_rate(time, v2, v3, arrays[1] / arrays[0])
+    except measure.MeasureError as no_growth:
+        try:
+            sigma, _ = measure.decay_rate(time, v2, v3, arrays[1] / arrays[0])
+        except measure.MeasureError:
+            raise no_growth from None
+    return measure.negative_conductance_ratio(sigma, arrays[0], loss)
