@@ -18,6 +18,9 @@ CLOCK_HZ = 1e6
 ENABLE_S = 60e-6
 TEST_STOP_S = 4e-3
 STEP_S = 0.2e-6
+# integ2 must come extracted and the calibration must match the netlist, except in runs outside
+# sign-off that take the schematic on purpose
+SCHEMATIC_RUN = False
 GROWTH_START_S = 300e-6
 GROWTH_NUDGE_S = 310e-6
 GROWTH_STOP_S = 1.8e-3
@@ -42,7 +45,8 @@ def head(title):
     """
     levels = "".join(f'.include "{ROOT / level}"\n' for level in LEVELS)
     if "SIGNOFF_NETLIST" in os.environ:
-        extracted_integ2(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+        if not SCHEMATIC_RUN:
+            extracted_integ2(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
         cells = spice.signoff_netlist()
     else:
         levels_names = {Path(level).stem for level in LEVELS}
@@ -184,7 +188,8 @@ wrdata oscillation.txt v(xdut.xcore.v3p)-v(xdut.xcore.v3n) v(osc_out)
 def trimmed_code(name="test_mode"):
     """The code that the test procedure picks from the self-test, with everything the bench reports of it."""
     from ladder import measure, trim
-    check_calibration()
+    if not SCHEMATIC_RUN:
+        check_calibration()
     run = test_mode(name)
     result = {"count": run["count"]}
     try:

@@ -89,6 +89,9 @@ def main():
         found = list(found)
         if not found:
             raise NetlistError("no transistor found inside a gm_unit or cmfb")
+        # the schematic, so that every device keeps its name; the calibration was fitted on the
+        # extracted integ2, and the code may differ by one from a trim of this netlist
+        common.SCHEMATIC_RUN = True
         code = common.trimmed_code()["code"]
         where = common.folder("peak")
         stop = PERIODS / FREQUENCY_HZ

@@ -42,7 +42,9 @@ def netlists(bench):
     """Which netlist signoff gave each cell in the last run of a bench, from the files it wrote."""
     kinds = {}
     for path in sorted((ROOT / f"build/signoff/crossings.sim.{bench}/netlists").glob("*.spice")):
-        cell, kind = path.name.split(".")[:2]
+        parts = path.name.split(".")
+        # signoff names a cell's netlist CELL.schematic.spice, and its extraction CELL.spice
+        cell, kind = parts[0], parts[1] if len(parts) > 2 else "extracted"
         kinds.setdefault(kind, []).append(cell)
     if not kinds:
         return "signoff wrote no netlist for this bench."
@@ -115,7 +117,9 @@ def record_crossings():
             f"The runs started at {started:%Y-%m-%d %H:%M} UTC. The benches are the shortest that exercise each block:",
             "nodes (the transconductors and the bias), cmfb (the common-mode loops), startup (the bias start-up) and",
             "trimmed (the self-test with negres, the comparator and the counter, then the trimmed response). The",
-            "figures are as the benches printed them, and a bench that fails is recorded with what signoff said.", "",
+            "figures are as the benches printed them, and a bench that fails is recorded with what signoff said.",
+            "signoff sim also judges edge_tt, which the specification holds at tt alone, at the crossing it is",
+            "given, so a miss of edge_tt below is no miss of a row that applies there.", "",
             table("crossings", ["Crossing", "Process, temperature, supply, passives"], [list(place) for place in places]), ""]
     for bench in benches:
         page += [bench, "-" * len(bench), ""]

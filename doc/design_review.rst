@@ -5,7 +5,8 @@ The plan was reviewed before design work by working concrete cases through it. E
 fault that a failing case showed, with its severity, the fix or the reason for none, and the test or
 run of this project that covers it now. Cases R1 to R9 came from the first review. Cases S1 to S3
 came from a second review of the plan and the specification, checked here by the shortest simulation
-that shows them.
+that shows them. Cases V1 to V9 came from the review of the first cut, which ran its benches under
+fixed-seed mismatch and mutated its measurement code.
 
 .. list-table::
    :header-rows: 1
@@ -29,8 +30,8 @@ that shows them.
      - A wide degeneration resistor leads Gm by 0.029 rad at 20 kHz and costs stopband.
      - medium
      - res_high_po of 0.35 um.
-     - Bench nodes prints gm_phase_deg at every corner on the schematic. The extracted integ2 is not
-       drawn yet (pending).
+     - Bench nodes prints gm_phase_deg at every corner, and bench integrator prints the drawn integ2's
+       phase at 20 kHz from its extraction (row integ2_phase).
    * - R3
      - One common-mode compensation can't serve integ1 (eight load gates), integ2 and integ3 (2 pF
        loads), whose capacitance also follows the code.
@@ -43,16 +44,16 @@ that shows them.
      - low
      - Swing budgeted from each state's peak. The gm_unit keeps saturation with ±80 mV a side at
        ss_cold.
-     - Bench nodes prints v2_peak, v3_peak and v4_peak. The 25.8 kHz transient at the crossings is
-       not built yet (pending).
+     - Bench nodes prints v2_peak, v3_peak and v4_peak. ``make peak`` runs the 25.8 kHz, 200 mVpp
+       transient at ss_cold and records each device's saturation margin (doc/peak.rst).
    * - R5
      - The kick alone rings through the count, so a dead negres passes.
      - high
-     - The termination stays in test mode as a defined loss, so a kick decays at Gm/(2 C1), and negres
-       is sized for M near 1.7 against it. The bench prints the V3 envelope at the start and end of
-       the count, and a fall of more than 20 % is no start.
-     - Bench trimmed at every corner. The planted fault with negres's tail off is not built yet
-       (pending).
+     - A defined loss of 4/Gm is switched across V2 in test mode, so a kick decays, and negres is
+       sized for M near 1.8 against it. The bench prints the V3 envelope at the start and end of the
+       count, and a fall of more than 20 % is no start.
+     - Bench trimmed at every corner and mismatch sample. The planted fault with negres's tail switch
+       held off fails row selftest_m on bench growth.
    * - R6
      - The counter waits for ever with no edges, and a timeout becomes a code.
      - medium
@@ -69,8 +70,8 @@ that shows them.
      - The trim range misses the passive crossings.
      - high
      - C_fixed 0.70 and C_lsb 0.048 of the nominal capacitor; C(k) read from the netlisted arrays.
-     - Known-answer tests of the code law at RC 0.716 and 1.363. The trimmed bench at the crossings
-       is not run yet (pending).
+     - Known-answer tests of the code law at RC 0.716 and 1.363. ``make crossings`` runs the trimmed
+       bench at the four crossings (doc/crossings.rst).
    * - R9
      - Minimum-area sources give too much flicker noise for the stretch row.
      - low
@@ -91,10 +92,75 @@ that shows them.
      - A defined loss (the termination) sets how fast a weak loop decays, and a second run from the
        operating point measures M from the growth of the loop's energy. osc_start has no value unless
        M is at least 1.5.
-     - Bench trimmed prints negres_m at every corner.
+     - Bench growth prints negres_m at every corner and mismatch sample (rows selftest_m and
+       selftest_m_mismatch).
    * - S3
      - No acceptance bench simulates the extracted integ2, so its parasitics never reach the rows.
      - medium
-     - Once integ2 is drawn, the trimmed, hd3 and psrr benches take it through signoff's extracted
-       netlist, and a missing extraction fails the run.
-     - Not built yet: integ2 is not drawn (pending).
+     - integ2 is drawn and every bench of the filter simulates its extraction. The command benches
+       refuse a netlist whose integ2 is not one flat subcircuit with wiring capacitance, and the decks
+       no longer include integ2's schematic, so they fail without the extraction.
+     - Every bench of signoff/filter.toml; signoff itself fails a run whose layout is missing.
+   * - V1
+     - The count follows two units and the edge follows eight, and mismatch pulled the count error to
+       3.30 % at ss_cold. The limiting of negres also pulled f_osc by an amount that moved with M.
+     - high
+     - The termination leaves the loop in test mode and a 4/Gm loss takes its place, which cuts the
+       limiting's pull on f_osc and its spread over corners. Every nbias copy is w 1 l 16, four times
+       the area, which halves the current mismatch of the tail sinks.
+     - Rows count_error_mismatch and edge_mismatch, five samples at each of tt, ss_cold and ff_hot,
+       and ``make crossings``.
+   * - V2
+     - The growth run that shows M gave no value in 13 of 15 mismatch samples, because the loop's
+       equilibrium sits a few mV from zero.
+     - high
+     - The growth is measured about the state at the start of the run, and M is taken against the
+       loss as netlisted (a replica in the same run), not against the unit's Gm.
+     - Bench growth, rows selftest_m and selftest_m_mismatch. The negres fault fails selftest_m, and
+       known-answer tests of a loop with an offset equilibrium and a quarter loss.
+   * - V3
+     - A bias stuck at zero settled at once, so ready_us printed 0.
+     - medium
+     - The bench fails unless the supply current ends within 0.5 to 2 times its 7.3 uA budget, vcm
+       within 0.93 to 1.19 V and each output common mode within 10 mV of vcm. Settling is timed from the
+       end of the ramp.
+     - Bench startup. The planted fault with the start-up's kick devices disabled fails row startup.
+   * - V4
+     - The envelope over [t, t + period] read the start up to a period early.
+     - medium
+     - A trailing window, [t - period, t].
+     - A known-answer test of an envelope step at a known time, which the leading window reads exactly
+       one period early.
+   * - V5
+     - 30 of 82 mutations of the measurement and procedure code passed the tests, and garbled inputs
+       returned numbers.
+     - medium
+     - Relative tolerances with no absolute part, known answers that such slips break, and a raise on
+       every garbled input (flat or NaN V3, NaN or negative C(k) or f_osc, noise in place of a tone).
+     - tests/. 1171 single mutations of ladder/measure.py and ladder/trim.py were run against them and
+       1052 were caught. The 119 left are equivalent, below the tolerance of a test, thresholds with
+       no single right value, or guards shadowed by a later check.
+   * - V6
+     - The common-mode margin read the first unity crossing only.
+     - low
+     - The deck fails a loop whose gain reaches 1 again below 100 MHz, and prints the gain margin.
+     - Bench cmfb, row cmfb_margin, which prints gain_margin_db for each integrator and code.
+   * - V7
+     - K and the parasitic were fitted on the schematic and could go stale.
+     - low
+     - ``make calibrate`` fits them through signoff on the netlist that the acceptance benches
+       simulate, with the extracted integ2, and records its SHA-256. Every bench that trims refuses a
+       calibration fitted on another netlist.
+     - Benches trimmed, hd3 and psrr at every corner.
+   * - V8
+     - The kick capacitor was driven from the test_en pin, which reached the output at about -47 dB near
+       25 kHz in normal mode.
+     - low
+     - The kick is driven from an inverter on the filter's supply, fed from the test_en inverter, whose
+       output sits at vss in normal mode.
+     - Bench nodes prints test_pin_coupling_db, the pin-to-output coupling at 25 kHz.
+   * - V9
+     - The counter's start is not synchronised.
+     - low
+     - A two-flop synchroniser on start, not built yet.
+     - Not built yet: the counter's self-checking bench is pending.

@@ -51,9 +51,9 @@ Loss of the self-test loop
 The plan expected the loop's loss to be the units' output conductance, with negres sized for M of 1.5
 to 3 against it. With cascoded units that loss is a few hundred picosiemens a side, so M would be in
 the thousands and the amplitude would be set by the units clipping, not by Gm/C. The termination unit
-of integ1 now stays connected in test mode and is the defined loss: M is negres's conductance over one
-unit's Gm. Both follow 1/R of the constant-gm bias, so M holds over the corners. A dead negres then
-lets the kick decay at Gm/(2 C1), about 79,000 per second, so it is never counted as a start.
+of integ1 first stayed connected in test mode as the defined loss, and a dead negres then let the kick
+decay at Gm/(2 C1). That loss made the loop so heavily damped that negres's limiting pulled f_osc by
+about 3 %, and the pull moved with M. See the entry on the count under mismatch.
 
 Trim array capacitance
 ----------------------
@@ -67,8 +67,9 @@ Oscillation start taken from the first edge
 
 osc_start was first the time of osc_out's first rising edge after enable. The comparator's output
 rises 0.6 us after enable, as it wakes, long before the loop has grown, so that figure said nothing
-about the oscillation. The start is now the time at which the V3 envelope over one period first
-reaches 90 % of its level at the start of the count (24 to 48 us at the three corners).
+about the oscillation. The start then became the time at which the V3 envelope over the following
+period reached 90 % of its level at the start of the count, and that window read up to a period
+early. The envelope is now taken over the period before each time, never reaching back before enable.
 
 Sign of the loop-gain probe
 ---------------------------
@@ -95,10 +96,58 @@ Self-test amplitude above its target
 
 The self-test's V2 amplitude was meant to stay under 120 mV differential peak, so that Gm compression
 would move f_osc little. A weak-inversion cross-coupled pair limits near 0.09 V times M, and the
-amplitude rises with absolute temperature, so with M of at least 1.5 it measured 128 to 162 mV (V3: 94
-to 118 mV) over the corners and crossings. Meeting 120 mV would need M near 1.3, below the floor that
-shows a sustained oscillation. The limiting pulls f_osc about 3 % below Gm / (2 pi sqrt(C1 C2)). The
-calibration at typical takes that pull into K (1.174, against 1.129 for an ideal loop), and what is left
-of it over the corners stays inside the count error: 0.08 % at tt, 1.14 % at ss_cold and 0.58 % at
-ff_hot (specification: 3 %). Amplitude control on negres's tail would remove most of the pull; it is
-not built.
+amplitude rises with absolute temperature, so with M of at least 1.5 it measures 120 to 150 mV at V2
+(V3: 85 to 110 mV) over the corners. Meeting 120 mV would need M near 1.3, below the floor that shows
+a sustained oscillation. f_osc falls with the square of the amplitude, about 0.6 % at tt (transistor
+runs at tt with negres's tail at five, six and seven series copies gave 15.97, 16.03 and 16.07 kHz for
+V3 at 120, 93 and 72 mV). The calibration at tt takes that pull into K, and what is left of it over
+corners and mismatch is part of the count error.
+
+Count under mismatch
+--------------------
+
+With integ1's termination as the test-mode loss, the count error over five fixed-seed mismatch
+samples at each corner reached 3.30 % at ss_cold. The review put the cause in the spread of the units'
+Gm and in the pull of negres's limiting, which moved with M. Each attempt below was run on the
+trimmed bench, five samples at each of tt, ss_cold and ff_hot, on the schematic.
+
+1. Termination out of the loop and a loss of 2/Gm in its place, with negres's tail at i0 / 3: the
+   error at ss_cold was 0.86 % nominal and 1.81 % at worst over its samples (sigma 0.62 %).
+2. A loss of 4/Gm (a res_high_po of 6.35 Mohm across V2 behind a transmission gate), negres at
+   i0 / 6: 0.66 % nominal and 1.35 % at worst at ss_cold (sigma 0.50 %), and tt and ff_hot at most
+   0.71 %. The pull follows the damping's square only in part, because the units' compression also
+   follows the amplitude.
+3. Every copy of the nbias device at w 1 l 16, four times the area of w 0.5 l 8. Within one mismatch
+   sample, the spread of tail current between copies fell from 2.65 % to 1.10 % and the spread of a
+   unit's Gm to 0.16 % at ss_cold. A copy of w 1 l 16 on a reference of w 0.5 l 8 mirrored 14 % high
+   at ss_cold, which left an output common mode 44 mV off and turned integ2's common-mode loop over,
+   so every copy took the new size at once. The loss was lengthened to 6.72 Mohm to hold M at 1.7
+   or more at ff_hot over its samples.
+
+The figures with the extracted integ2 are in the README's results.
+
+Replica of the loss read from a failed operating point
+------------------------------------------------------
+
+M is taken against a replica of the test-mode loss in the growth run. Read from a plain operating
+point, it came out 16 times too high or 6 times too low in two mismatch samples, whose operating
+point of the unstable test-mode loop failed every gmin and source step. The replica is now read at
+the first point of the transient, whose own operating point succeeds.
+
+Growth nudge behind the kick buffer
+-----------------------------------
+
+The growth run nudged the loop with a 1 mV step on test_en, which reached V2 through the kick
+capacitor. With the kick driven from a buffer, the step no longer passes. The nudge is now a 1 mV step
+on the supply, which the buffer passes to the kick capacitor in test mode.
+
+Off units of the drawn trim array
+---------------------------------
+
+The first drawing of integ2 ran one switch a bit at the array's edge and a long floating spine from
+each bit's bottom plates to it. At code 8 the floating plates of the off bits coupled to the other
+plates and the substrate, and C2 came out 3.5 % above its schematic, 9 % at code 0, so C2's trim law
+no longer matched C1's and C3's. Each unit now has its own switch beside it, and the units are turned
+over so that the floating node is the top plate. The extraction then adds 0.26 fF a side for each
+off unit, and about 190 fF across the pair at every code (bottom plates to the substrate, plates
+facing each other, wiring), which the fixed part of cap_c2 gives up.

@@ -13,8 +13,11 @@ three integrating capacitors.
   (2 Gm)     |  V2    | V2  |  V3    | V3  |  V4    |
              |  C1    |<----|  C2    |<----|  C3    |
              +--------+ V3  +--------+ V4  +--------+
-                 ^  negres (test)  |  comparator (test) ---> osc_out
-                 |                 |
+                 ^                 |
+   test mode:    |                 +--> comparator ---> osc_out
+   negres and a 4/Gm loss on V2, kick from test_en's buffer
+   normal mode:  both switched off, kick held at vss
+
   bias (constant gm, vcm)   cap trim t3..t0 (all three)   test_en
 ```
 
@@ -25,48 +28,65 @@ three integrating capacitors.
 ## Results
 
 The figures below are from one `signoff run signoff/filter.toml` (signoff 1.6c, 2026-12-24), as
-`make check` runs it in CI. They come from the schematic, with every block as transistors and no
-layout extracted yet. Each corner (tt, ss_cold, ff_hot) is taken after its own self-test trim, and
-supply rejection over ten fixed-seed mismatch samples at typical. The project's own rows follow the
-specification's, and rows whose part is not built yet stand in `signoff/pending`.
+`make check` runs it in CI. Every bench simulated integ2 as extracted from its layout, with every other
+block as transistors from its schematic (integ1, integ3 and the top level with estimated wire loads).
+Each corner (tt, ss_cold, ff_hot) and each of its five fixed-seed mismatch samples is taken after its
+own self-test trim, and supply rejection over ten fixed-seed mismatch samples at typical. The
+project's own rows follow the specification's, and rows whose part is not built yet stand in
+`signoff/pending`.
 
 | Row | Limit | Worst | Where | Range |
 |---|---|---|---|---|
-| least gain from DC to 18 kHz | at least -1 dB | -0.55591 | tt | -0.55591 to -0.46933 |
-| greatest gain from DC to 18 kHz | at most 0.5 dB | -0.0068046 | ss_cold | -0.0090133 to -0.0068046 |
-| gain at 120 kHz | at most -38 dB | -40.076 | ss_cold | -41.077 to -40.076 |
-| trimmed -1 dB frequency at typical | at least 19.4, at most 20.6 kHz | 20.014 | tt | 20.014 to 20.014 |
-| trimmed -1 dB frequency | at least 19, at most 21 kHz | 20.617 | ss_cold | 20.014 to 20.617 |
-| differential output noise from 100 Hz to 100 kHz, estimated from .noise | at most 160 uVrms | 93.269 | ff_hot | 86.653 to 93.269 |
-| differential output noise, stretch | at most 120 uVrms | 93.269 | ff_hot | 86.653 to 93.269 |
-| HD3 at 2 kHz, 200 mVpp differential input | at most -36 dBc | -65.274 | tt | -65.274 to -65.274 |
-| supply ripple to differential output at 1 kHz | at least 40 dB | 72.311 | tt sample 1 | 72.311 to 92.272 |
-| supply ripple to differential output at 100 kHz | at least 40 dB | 68.33 | tt sample 7 | 68.33 to 84.234 |
-| supply ripple at 100 kHz, stretch | at least 50 dB | 68.33 | tt sample 7 | 68.33 to 84.234 |
-| test-mode oscillation start after enable | at most 2 ms | 0.047862 | tt | 0.024215 to 0.047862 |
-| count-predicted against simulated trimmed -1 dB frequency | at most 3 % | 1.1426 | ss_cold | 0.07752 to 1.1426 |
-| supply current, test mode off | at most 20 uA | 7.4999 | tt | 7.4999 to 7.4999 |
-| phase margin of each integrator's common-mode loop | at least 60 deg | 79.54 | ff_hot | 79.54 to 93.346 |
-| bias and output common mode settled after a 100 us supply ramp | at most 100 us | 29.7 | ss_cold | 0 to 29.7 |
+| least gain from DC to 18 kHz | at least -1 dB | -0.57097 | tt | -0.57097 to -0.47859 |
+| greatest gain from DC to 18 kHz | at most 0.5 dB | -0.0075194 | ss_cold | -0.0094131 to -0.0075194 |
+| gain at 120 kHz | at most -38 dB | -40.363 | ss_cold | -41.294 to -40.363 |
+| trimmed -1 dB frequency at typical | at least 19.4, at most 20.6 kHz | 19.914 | tt | 19.914 to 19.914 |
+| trimmed -1 dB frequency | at least 19, at most 21 kHz | 20.52 | ss_cold | 19.914 to 20.52 |
+| differential output noise from 100 Hz to 100 kHz, estimated from .noise | at most 160 uVrms | 93.247 | ff_hot | 86.647 to 93.247 |
+| differential output noise, stretch | at most 120 uVrms | 93.247 | ff_hot | 86.647 to 93.247 |
+| HD3 at 2 kHz, 200 mVpp differential input | at most -36 dBc | -65.18 | tt | -65.18 to -65.18 |
+| supply ripple to differential output at 1 kHz | at least 40 dB | 72.752 | tt sample 9 | 72.752 to 97.74 |
+| supply ripple to differential output at 100 kHz | at least 40 dB | 64.077 | tt sample 8 | 64.077 to 80.839 |
+| supply ripple at 100 kHz, stretch | at least 50 dB | 64.077 | tt sample 8 | 64.077 to 80.839 |
+| test-mode oscillation start after enable | at most 2 ms | 0.32766 | tt | 0.28807 to 0.32766 |
+| count-predicted against simulated trimmed -1 dB frequency | at most 3 % | 0.66563 | ss_cold | 0.12796 to 0.66563 |
+| test-mode oscillation start after enable, every mismatch sample | at most 2 ms | 0.37134 | ss_cold sample 3 | 0.27055 to 0.37134 |
+| count-predicted against simulated trimmed -1 dB frequency, every mismatch sample | at most 3 % | 1.2452 | ss_cold sample 3 | 0.0025888 to 1.2452 |
+| trimmed -1 dB frequency, every mismatch sample | at least 19, at most 21 kHz | 20.667 | ss_cold sample 1 | 19.776 to 20.667 |
+| supply current, test mode off | at most 20 uA | 7.4795 | tt | 7.4795 to 7.4795 |
+| phase margin of each integrator's common-mode loop | at least 60 deg | 86.868 | ff_hot | 86.868 to 96.067 |
+| bias and output common mode settled after a 100 us supply ramp | at most 100 us | 46.3 | ss_cold | 0.06 to 46.3 |
 | model against transistors, trimmed -1 dB frequency | at most 3 % | not built yet | | |
-| failures of the counter's self-checking bench | at most 0  | not built yet | | |
-| outputs unknown after reset in Icarus | at most 0  | not built yet | | |
-| routing violations of the counter's layout | at most 0  | not built yet | | |
+| failures of the counter's self-checking bench | at most 0 | not built yet | | |
+| outputs unknown after reset in Icarus | at most 0 | not built yet | | |
+| routing violations of the counter's layout | at most 0 | not built yet | | |
 | setup slack at the slow corner with 5 % derate | at least 0 ns | not built yet | | |
 | hold slack at the fast corner with 5 % derate | at least 0 ns | not built yet | | |
-| negative-conductance ratio M of the self-test loop, from its growth | at least 1.5  | 1.6045 | ff_hot | 1.6045 to 1.8129 |
-| count moved by 60 mV DC and 10 mV at 16 kHz on the input during the self-test | at most 1 % | 0 | tt | 0 to 0 |
-| Gm over the summed output conductance at V2 | at least 46 dB | 60.097 | ff_hot | 60.097 to 60.648 |
-| Gm over the summed output conductance at V3 | at least 46 dB | 65.043 | ff_hot | 65.043 to 66.073 |
-| Gm over the summed output conductance at V4 | at least 46 dB | 65.043 | ff_hot | 65.043 to 66.073 |
-| phase of the unit's Gm at 20 kHz | at least -0.3, at most 0.3 deg | -0.022992 | ff_hot | -0.022992 to -0.019304 |
-| peak of V2 over the input, code 8 | no limit  | 1.5778 | tt | 1.5705 to 1.5832 |
-| peak of V3 over the input, code 8 | no limit  | 1.1606 | tt | 1.1516 to 1.1714 |
-| peak of V4 over the input, code 8 | no limit  | 0.99916 | tt | 0.99847 to 0.99921 |
+| negative-conductance ratio M of the self-test loop, from its growth | at least 1.5 | 1.7013 | tt | 1.7013 to 1.8296 |
+| negative-conductance ratio M of the self-test loop, from its growth, every mismatch sample | at least 1.5 | 1.6254 | ff_hot sample 4 | 1.6254 to 1.9226 |
+| count moved by 60 mV DC and 10 mV at 16 kHz on the input during the self-test | at most 1 % | 0.082169 | ss_cold | 0 to 0.082169 |
+| Gm over the summed output conductance at V2 | at least 46 dB | 60.724 | ff_hot | 60.724 to 60.85 |
+| Gm over the summed output conductance at V3 | at least 46 dB | 63.657 | ff_hot | 63.657 to 64.37 |
+| Gm over the summed output conductance at V4 | at least 46 dB | 65.103 | ff_hot | 65.103 to 66.06 |
+| phase of the unit's Gm at 20 kHz | at least -0.3, at most 0.3 deg | -0.023069 | ff_hot | -0.023069 to -0.019531 |
+| peak of V2 over the input, code 8 | no limit | 1.5695 | tt | 1.5624 to 1.5763 |
+| peak of V3 over the input, code 8 | no limit | 1.1599 | tt | 1.1512 to 1.1703 |
+| peak of V4 over the input, code 8 | no limit | 0.99909 | tt | 0.99865 to 0.99914 |
 
-In that run the self-test counted 1030 tester-clock cycles at tt, 1253 at ss_cold and 823 at
-ff_hot, and the procedure picked codes 6, 2 and 11. The trimmed edges were 20.01, 20.62 and
-20.04 kHz.
+In that run the self-test counted 1007 tester-clock cycles at tt, 1217 at ss_cold and 808 at
+ff_hot, and the procedure picked codes 6, 2 and 11. Over the five mismatch samples at each corner the
+count error (predicted less simulated edge) had a mean of -0.28 %, -0.96 % and +0.09 % and a sigma of
+0.21 %, 0.32 % and 0.22 %. The coupling from the test_en pin to the output at 25 kHz in normal mode
+was -106 to -110 dB, and the least gain margin of the common-mode loops 18.8 dB. The same day's
+`signoff run signoff/integ2.toml` gave integ2's phase at 20 kHz within 0.017 to 0.037 deg of -90 deg
+on its extraction, with 1468 fF of wiring.
+
+Outside CI, `make crossings` ran the shortest benches and the trimmed bench once at the four crossings
+of process, temperature, supply and passives (doc/crossings.rst, extracted integ2). Every row held
+there: the trimmed edge was 20.21 to 20.62 kHz at codes 0 to 14, the count error at most 0.35 %, M
+1.53 to 2.09 and the noise at most 112 uVrms. `make peak` (doc/peak.rst, schematic) drove 25.8 kHz,
+200 mVpp at ss_cold. V2 peaked at 1.55 times the input, its lower side at 0.932 V, and every
+transconductor and cmfb device kept at least 54 mV of vds above vdsat.
 
 ## Pins
 
@@ -76,31 +96,49 @@ ff_hot, and the procedure picked codes 6, 2 and 11. The trimmed edges were 20.01
 | outp, outn | output | differential output, 2 pF a side |
 | vcm | output | common-mode reference for the driving stage; it carries no current |
 | t3, t2, t1, t0 | input | trim code, full-swing logic |
-| test_en | input | self-test: high moves the input units and the V4 feedback onto vcm and starts the oscillator |
+| test_en | input | self-test: high moves the input, V2 termination and V4 feedback units onto vcm, switches negres and the 4/Gm loss onto V2, and starts the oscillator |
 | osc_out | output | squared V3 in self-test, low otherwise |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 ## Set-up
 
-On a fresh machine with the PDK under `PDK_ROOT` (default `/opt/pdk`), ngspice, Icarus Verilog and
-Python 3 with NumPy:
+On a fresh machine with the PDK under `PDK_ROOT` (default `/opt/pdk`), ngspice, Icarus Verilog,
+Magic, netgen, KLayout and Python 3 with NumPy, pytest and gdstk:
 
-    make            # builds the gm/ID tables and the counter, then runs the trimmed bench at typical
+    make            # builds the gm/ID tables, the counter and integ2's layout, then runs the trimmed bench at typical
     make check      # the known-answer tests, then signoff on every configuration in signoff/
+
+The procedure's calibration (ladder/calibration.json) is generated by `make calibrate` and
+committed. It records the SHA-256 of the netlist it was fitted on, and every bench that trims fails
+once the netlist differs, so any change to a block or to integ2's layout is followed by
+`make calibrate`. `make crossings` and `make peak` run outside CI and write doc/crossings.rst and
+doc/peak.rst.
 
 `make check` is the test command that CI runs (`.ci/run`). It needs `signoff`, the sign-off command
 of this machine, which judges every row of the specification from the project's benches. Its last
 line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
 that failed stands in `signoff/pending` with its reason.
 
+## Layout
+
+integ2, the integrator that carries C2, is drawn by a gdstk script (layout/integ2.py, `make layout`)
+and every bench of the filter simulates its extraction. Each unit's input pair is in common centroid
+and the trim units of cap_c2 sit in a common-centroid map, each with its own switch beside it. The
+drawn cell is 42,077 um2 and passes DRC, LVS and its own phase row in `signoff run signoff/integ2.toml`.
+integ1, integ3 and the top level are still schematic, with estimated wire loads.
+
+![integ2](doc/integ2_layout.png)
+
 ## Files
 
 | Folder | Contents |
 |---|---|
 | spice/ | leaf blocks, one subcircuit a file, and the levels integ1, integ2, integ3 and orchard_ladder |
-| benches/ | ngspice decks and the command benches trimmed, hd3 and psrr |
-| ladder/ | prototype, gm/ID tables, capacitor arrays, measurements, test procedure, calibration |
+| benches/ | ngspice decks, the command benches and the calibration run |
+| ladder/ | prototype, gm/ID tables, capacitor arrays, measurements, test procedure and its calibration |
+| layout/ | the gdstk script of integ2 |
 | rtl/ | osc_counter and its d_cosim wrapper |
-| signoff/ | configuration, the locked limits, and the pending list |
-| tests/ | known-answer tests of the Python |
-| doc/ | design review and failure notes |
+| signoff/ | configurations, the locked limits, and the pending list |
+| characterise/, crossings/ | configurations outside CI: the calibration, the crossings and the peak transient |
+| tests/ | known-answer tests of the Python, test cases and planted faults |
+| doc/ | design review, failure notes, crossings, peak transient and figures |
