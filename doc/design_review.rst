@@ -151,7 +151,7 @@ fixed-seed mismatch and mutated its measurement code.
      - ``make calibrate`` fits them through signoff on the netlist that the acceptance benches
        simulate, with the extracted integ2, and records its SHA-256. Every bench that trims refuses a
        calibration fitted on another netlist.
-     - Benches trimmed, hd3 and psrr at every corner.
+     - Benches trimmed, hd3 and psrr at every corner, and tests/test_calibration.py.
    * - V8
      - The kick capacitor was driven from the test_en pin, which reached the output at about -47 dB near
        25 kHz in normal mode.

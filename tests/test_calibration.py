@@ -1,0 +1,71 @@
+import json
+import shutil
+
+import pytest
+
+from benches import common
+from ladder import spice
+
+NETLIST = """* the cells
+.subckt integ2 v2p v2n outp outn vdd vss
+x0 outp v2p vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2
+c0 outp vss 1.5f
+.ends integ2
+"""
+
+
+@pytest.fixture
+def project(tmp_path, monkeypatch):
+    for level in common.LEVELS:
+        (tmp_path / level).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(common.ROOT / level, tmp_path / level)
+    (tmp_path / "ladder").mkdir()
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST)
+    monkeypatch.setattr(common, "ROOT", tmp_path)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    (tmp_path / "ladder/calibration.json").write_text(json.dumps({"netlist_sha256": common.netlist_fingerprint()}))
+    return netlist
+
+
+def test_calibration_of_this_netlist_passes(project):
+    common.check_calibration()
+
+
+def test_comments_and_spacing_do_not_matter(project):
+    project.write_text(NETLIST.replace("* the cells", "* extracted on another day").replace(" w=2.5", "   w=2.5"))
+    common.check_calibration()
+
+
+@pytest.mark.parametrize("change", [("w=2.5", "w=2.4"), ("1.5f", "15f"), ("outp v2p", "v2p outp")])
+def test_stale_calibration_fails(project, change):
+    project.write_text(NETLIST.replace(*change))
+    with pytest.raises(spice.SimulationError):
+        common.check_calibration()
+
+
+def test_changed_level_fails(project):
+    level = common.ROOT / common.LEVELS[-1]
+    level.write_text(level.read_text().replace("w=0.35 l=560", "w=0.35 l=561", 1))
+    with pytest.raises(spice.SimulationError):
+        common.check_calibration()
+
+
+def test_missing_netlist_fails(project, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    with pytest.raises(spice.SimulationError):
+        common.check_calibration()
+
+
+@pytest.mark.parametrize("text, good", [
+    (NETLIST, True),
+    (".subckt integ2 a b\nxfrom2 a b c d gm_unit\nc0 a 0 1f\n.ends integ2\n", False),
+    (".subckt integ2 a b\nx0 a b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends integ2\n", False),
+    (".subckt integ3 a b\nc0 a 0 1f\n.ends integ3\n", False),
+])
+def test_integ2_must_be_extracted(text, good):
+    if good:
+        common.extracted_integ2(text)
+    else:
+        with pytest.raises(spice.SimulationError):
+            common.extracted_integ2(text)
