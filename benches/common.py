@@ -39,22 +39,16 @@ def supply():
 
 
 def head(title):
-    """Title, the corner's models, the cells as signoff netlisted them, and the levels above them.
-
-    Outside signoff (the calibration at typical) the leaf files are included directly.
-    """
+    """Title, the corner's models, the cells as signoff netlisted them, and the levels above them."""
+    cells = spice.signoff_netlist()
+    if not SCHEMATIC_RUN:
+        extracted_integ2(netlist_texts()[0])
     levels = "".join(f'.include "{ROOT / level}"\n' for level in LEVELS)
-    if "SIGNOFF_NETLIST" in os.environ:
-        if not SCHEMATIC_RUN:
-            extracted_integ2(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
-        cells = spice.signoff_netlist()
-    else:
-        levels_names = {Path(level).stem for level in LEVELS}
-        cells = "".join(f'.include "{path}"\n' for path in sorted((ROOT / "spice").glob("*.spice")) if path.stem not in levels_names)
     return f"* {title}\n{spice.signoff_header()}{cells}{levels}"
 
 
-def _netlist_texts():
+def netlist_texts():
+    """signoff's netlist of the cells, then the levels above them."""
     path = os.environ.get("SIGNOFF_NETLIST")
     if not path:
         raise spice.SimulationError("SIGNOFF_NETLIST is not set: run this bench through signoff")
@@ -64,7 +58,7 @@ def _netlist_texts():
 def netlist_fingerprint():
     """SHA-256 of the simulated netlist (signoff's cells and the levels), comments and spacing left out."""
     digest = hashlib.sha256()
-    for text in _netlist_texts():
+    for text in netlist_texts():
         for line in text.lower().split("\n"):
             line = " ".join(line.split("$")[0].split())
             if line and not line.startswith("*"):
@@ -73,7 +67,7 @@ def netlist_fingerprint():
 
 
 def netlist_description():
-    cells = re.findall(r"^\.subckt\s+(\S+)", _netlist_texts()[0], re.M | re.I)
+    cells = re.findall(r"^\.subckt\s+(\S+)", netlist_texts()[0], re.M | re.I)
     return "cells " + " ".join(cells) + " from signoff's netlist; levels " + " ".join(LEVELS)
 
 

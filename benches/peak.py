@@ -1,10 +1,8 @@
 """Self-test and trim, then the peaks of V2, V3 and V4 and the saturation margin of every transconductor
 and cmfb device for a 200 mVpp differential sine at the frequency where V2 peaks."""
 
-import os
 import re
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -59,13 +57,6 @@ def devices(cells, top="ladder_core", path="xdut.xcore", inside=False):
             raise NetlistError(f"{where} is a {target}, neither a kit device nor a subcircuit")
 
 
-def netlist_texts():
-    path = os.environ.get("SIGNOFF_NETLIST")
-    if not path:
-        raise spice.SimulationError("SIGNOFF_NETLIST is not set: run this bench through signoff")
-    return [Path(path).read_text()] + [(common.ROOT / level).read_text() for level in common.LEVELS]
-
-
 def probe(path, model):
     return f"@m.{path}.m{model}"
 
@@ -85,7 +76,7 @@ def node_figures(time, traces, stop):
 
 def main():
     try:
-        found = devices(subcircuits(netlist_texts()))
+        found = devices(subcircuits(common.netlist_texts()))
         found = list(found)
         if not found:
             raise NetlistError("no transistor found inside a gm_unit or cmfb")

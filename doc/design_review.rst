@@ -89,11 +89,11 @@ fixed-seed mismatch and mutated its measurement code.
      - The 20 % envelope rule passes a loop that does not sustain, when the node gain is high or
        negres is weak.
      - high
-     - A defined loss (the termination) sets how fast a weak loop decays, and a second run from the
-       operating point measures M from the growth of the loop's energy. osc_start has no value unless
-       M is at least 1.5.
-     - Bench growth prints negres_m at every corner and mismatch sample (rows selftest_m and
-       selftest_m_mismatch).
+     - A defined loss (4/Gm, switched in with the test mode) sets how fast a weak loop decays, and a
+       second run measures M from the growth of the loop's energy. osc_start has no value unless M is
+       at least 1.5.
+     - Bench trimmed runs that growth for osc_start, and bench growth prints negres_m at every corner
+       and mismatch sample (rows selftest_m and selftest_m_mismatch).
    * - S3
      - No acceptance bench simulates the extracted integ2, so its parasitics never reach the rows.
      - medium

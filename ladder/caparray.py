@@ -49,7 +49,8 @@ def netlist(node):
              mim("cfixn", "n", "p", half_side), "",
              "* trim branches. each unit has its own switch beside it and its top plate on the switch, so an",
              "* off unit's floating node is a small plate high above the substrate. the bottom plate's 4 ff to",
-             "* the substrate then loads p or n alike at every code.", ""]
+             "* the substrate then loads p or n alike at every code. each switch is 0.42 um wide, 2.6 kohm at",
+             "* ss_cold against its unit, so 1.0 ns.", ""]
     for bit in range(prototype.TRIM_BITS):
         count = units << bit
         lines.append(f"* bit {bit}, {count} unit{'s' * (count > 1)} of {UNIT_FARAD * 1e15:.0f} ff a side")

@@ -207,14 +207,12 @@ def oscillation(time, v3, osc_out, enable_time, threshold, skip=8, periods=16, l
             "started": bool(started), "count_window_s": float(end - begin)}
 
 
-def growth_rate(time, v2, v3, capacitance_ratio=2.0, low=1e-8, high=1e-1):
-    """Growth rate sigma and natural frequency omega0 (both in 1/s) of the self-test loop.
+def _loop_energy(time, v2, v3, capacitance_ratio):
+    """Time, V3 and the stored energy v2^2 + (C2 / C1) v3^2, both states taken about the first sample.
 
-    The energy C1 v2^2 + C2 v3^2 grows as exp(2 sigma t). v2 and v3 are taken about the state at the first
-    sample, which is the loop's equilibrium because the run starts at the operating point and is nudged
-    only after it. Mismatch moves that equilibrium by a few mV, far above the nudge, so the energy about
-    zero would be the offset's. The fit uses the stretch in which the energy last climbs from low to high
-    times its largest value, ending where it first reaches high, before the pair's limiting sets in.
+    The first sample is the loop's equilibrium, because the run starts at the operating point and is
+    nudged only after it. Mismatch moves that equilibrium by a few mV, far above the nudge, so the energy
+    about zero would be the offset's.
     """
     time = np.asarray(time, dtype=float)
     v2 = np.asarray(v2, dtype=float)
@@ -226,90 +224,74 @@ def growth_rate(time, v2, v3, capacitance_ratio=2.0, low=1e-8, high=1e-1):
     if np.any(np.diff(time) <= 0):
         raise MeasureError("time must rise")
     capacitance_ratio = _number(capacitance_ratio, "the capacitance ratio")
-    if not 0 < low < high <= 1:
-        raise MeasureError("the growth window needs 0 < low < high <= 1")
-
     v2 = v2 - v2[0]
     v3 = v3 - v3[0]
     energy = v2 ** 2 + capacitance_ratio * v3 ** 2
-    peak = energy.max()
-    if peak <= 0:
+    if energy.max() <= 0:
         raise MeasureError("the loop holds no energy")
-    end = np.nonzero(energy >= high * peak)[0][0] - 1
-    begin = np.nonzero(energy[:end + 1] < low * peak)[0][-1] + 1
-    if end - begin < 15:
-        raise MeasureError("too little of the run lies in the growth window")
-    if np.any(energy[end:] < low * peak):
-        raise MeasureError("the energy falls back after the growth window")
+    return time, v3, energy
 
+
+def _fit_rate(time, v3, energy, begin, end, window):
+    """sigma from the slope of the log energy over [begin, end], and omega0 from V3's zero crossings."""
+    if end - begin < 15:
+        raise MeasureError(f"too little of the run lies in the {window} window")
     part = v3[begin:end + 1]
     k = np.nonzero(np.sign(part[:-1]) * np.sign(part[1:]) < 0)[0]
     if len(k) < 2:
-        raise MeasureError("less than half a period of V3 in the growth window")
+        raise MeasureError(f"less than half a period of V3 in the {window} window")
     crossings = time[begin + k] - part[k] * (time[begin + k + 1] - time[begin + k]) / (part[k + 1] - part[k])
     omega = math.pi / np.mean(np.diff(crossings))
     span = time[begin:end + 1]
-    slope = np.polyfit(span - span[0], np.log(energy[begin:end + 1]), 1)[0]
-    sigma = slope / 2
+    sigma = np.polyfit(span - span[0], np.log(energy[begin:end + 1]), 1)[0] / 2
+    return float(sigma), float(math.hypot(omega, sigma))
+
+
+def growth_rate(time, v2, v3, capacitance_ratio=2.0, low=1e-8, high=1e-1):
+    """Growth rate sigma and natural frequency omega0 (both in 1/s) of the self-test loop.
+
+    The energy C1 v2^2 + C2 v3^2 grows as exp(2 sigma t). The fit uses the stretch in which the energy
+    last climbs from low to high times its largest value, ending where it first reaches high, before the
+    pair's limiting sets in. The energy grows smoothly while the loop is lightly damped: with the
+    self-test's loss of Gm / 4, sigma is within 1 % up to M of 2.2, and with a loss of Gm it reads
+    2 to 4 % low at M of 2.
+    """
+    if not 0 < low < high <= 1:
+        raise MeasureError("the growth window needs 0 < low < high <= 1")
+    time, v3, energy = _loop_energy(time, v2, v3, capacitance_ratio)
+    peak = energy.max()
+    end = np.nonzero(energy >= high * peak)[0][0] - 1
+    begin = np.nonzero(energy[:end + 1] < low * peak)[0][-1] + 1
+    if end - begin >= 15 and np.any(energy[end:] < low * peak):
+        raise MeasureError("the energy falls back after the growth window")
+    sigma, omega0 = _fit_rate(time, v3, energy, begin, end, "growth")
     if sigma <= 0:
         raise MeasureError("the energy does not grow")
-    return float(sigma), float(math.hypot(omega, sigma))
+    return sigma, omega0
 
 
 def decay_rate(time, v2, v3, capacitance_ratio=2.0, floor=1e-4, onset=0.1):
     """Decay rate sigma (below zero) and omega0 of a self-test loop that does not sustain.
 
-    As in growth_rate, v2 and v3 are taken about the first sample. The energy must peak within the
-    first `onset` of the record, just after the nudge, and the fit runs from that peak until the energy
-    first falls below floor times it, or to the end of the run once it has halved. A loop that grows first and then dies is neither a growth nor a
-    decay, and raises.
+    The energy must peak within the first `onset` of the record, just after the nudge, and the fit runs
+    from that peak until the energy first falls below floor times it, or to the end of the run once it has
+    halved. A loop that grows first and then dies is neither a growth nor a decay, and raises.
     """
-    time = np.asarray(time, dtype=float)
-    v2 = np.asarray(v2, dtype=float)
-    v3 = np.asarray(v3, dtype=float)
-    if not (time.ndim == 1 and time.shape == v2.shape == v3.shape) or len(time) < 16:
-        raise MeasureError("time, v2 and v3 need the same length, sixteen points or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(v2)) and np.all(np.isfinite(v3))):
-        raise MeasureError("a waveform holds a value that is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time must rise")
-    capacitance_ratio = _number(capacitance_ratio, "the capacitance ratio")
     if not 0 < floor < 1 or not 0 < onset < 1:
         raise MeasureError("the decay needs 0 < floor < 1 and 0 < onset < 1")
-
-    v2 = v2 - v2[0]
-    v3 = v3 - v3[0]
-    energy = v2 ** 2 + capacitance_ratio * v3 ** 2
+    time, v3, energy = _loop_energy(time, v2, v3, capacitance_ratio)
     begin = int(np.argmax(energy))
     peak = energy[begin]
-    if peak <= 0:
-        raise MeasureError("the loop holds no energy")
     if time[begin] - time[0] > onset * (time[-1] - time[0]):
         raise MeasureError("the energy peaks late in the run, so it is no decay from the nudge")
     below = np.nonzero(energy[begin:] < floor * peak)[0]
     end = begin + below[0] if len(below) else len(energy) - 1
     if energy[end] > 0.5 * peak:
         raise MeasureError("the energy does not fall to half its peak within the run")
-    if end - begin < 15:
-        raise MeasureError("too little of the run lies in the decay window")
-
-    part = v3[begin:end + 1]
-    k = np.nonzero(np.sign(part[:-1]) * np.sign(part[1:]) < 0)[0]
-    if len(k) < 2:
-        raise MeasureError("less than half a period of V3 in the decay window")
-    crossings = time[begin + k] - part[k] * (time[begin + k + 1] - time[begin + k]) / (part[k + 1] - part[k])
-    omega = math.pi / np.mean(np.diff(crossings))
-    span = time[begin:end + 1]
-    sigma = np.polyfit(span - span[0], np.log(energy[begin:end + 1]), 1)[0] / 2
+    sigma, omega0 = _fit_rate(time, v3, energy, begin, end, "decay")
     if sigma >= 0:
         raise MeasureError("the energy does not decay")
-    return float(sigma), float(math.hypot(omega, sigma))
-
-
-def growth(time, v2, v3, capacitance_ratio=2.0, low=1e-8, high=1e-1):
-    """M of a loop whose loss on V2 equals the unit's Gm, where sigma / omega0 = (M - 1) sqrt(C2 / C1) / 2."""
-    sigma, omega0 = growth_rate(time, v2, v3, capacitance_ratio, low, high)
-    return 1 + 2 * sigma / (omega0 * math.sqrt(capacitance_ratio))
+    return sigma, omega0
 
 
 def negative_conductance_ratio(sigma, c1, loss):

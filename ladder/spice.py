@@ -55,9 +55,11 @@ def _section(name):
 
 
 def signoff_header():
-    """The header that signoff wrote for this corner and sample, or the typical kit corner outside signoff."""
+    """The header that signoff wrote for this corner and sample."""
     path = os.environ.get("SIGNOFF_HEADER")
-    return f'.include "{path}"\n' if path else kit_header()
+    if not path:
+        raise SimulationError("SIGNOFF_HEADER is not set: run this bench through signoff")
+    return f'.include "{path}"\n'
 
 
 def signoff_netlist():

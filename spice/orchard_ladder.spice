@@ -22,9 +22,9 @@ xi2 v2p v2n feed4p feed4n v3p v3n t0 t1 t2 t3 cmo2 pgate2 nbias ncas pcas vcm vd
 xi3 v3p v3n outp outn outp outn t0 t1 t2 t3 cmo3 pgate3 nbias ncas pcas vcm vdd vss integ3
 
 * test-mode loss
-* 4 / gm across v2 in place of the termination's 1 / gm. the limiting of negres pulls f_osc down by
-* an amount that follows the square of the loop's damping, so a quarter of the loss cuts that pull and
-* its spread over corners sixteenfold. the loss is the bias resistor's poly, so m holds over corners.
+* 4 / gm across v2 in place of the termination's 1 / gm. the lighter damping cuts the pull of negres's
+* limiting on f_osc and its spread over corners. the loss is the same poly as the bias resistor that
+* sets i0, so m moves only with the bias's inversion level (1.70 to 1.83 over the corners)
 * 2 x 6 x 560 um (6.72 mohm at tt)
 xloss1 v2p loss1 vss sky130_fd_pr__res_high_po w=0.35 l=560
 xloss2 loss1 loss2 vss sky130_fd_pr__res_high_po w=0.35 l=560

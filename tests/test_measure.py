@@ -576,9 +576,19 @@ def loop(m, stop=None, c1=4e-12, c2=8e-12, gm=630e-9, start=1e-5, offset=(0.0, 0
     return time, v2, v3
 
 
+QUARTER = 630e-9 / 4
+
+
+def growth_m(time, v2, v3, capacitance_ratio=2.0, c1=4e-12, loss=630e-9, **window):
+    """M of a record of `loop`, whose loss is the unit's gm unless given."""
+    sigma, _ = measure.growth_rate(time, v2, v3, capacitance_ratio, **window)
+    return measure.negative_conductance_ratio(sigma, c1, loss)
+
+
 @pytest.mark.parametrize("m", [1.2, 1.5, 2.0, 2.2])
 def test_growth_gives_m(m):
-    assert measure.growth(*loop(m)) - 1 == near(m - 1, 0.015)
+    # the self-test's loss is a quarter of the unit's gm
+    assert growth_m(*loop(m, loss=QUARTER), loss=QUARTER) - 1 == near(m - 1, 0.015)
 
 
 @pytest.mark.parametrize("offset", [(1e-3, 1e-3), (1e-3, -2e-3), (-3e-3, 0.5e-3)])
@@ -586,18 +596,18 @@ def test_growth_gives_m(m):
 @pytest.mark.parametrize("m", [1.2, 1.5, 2.0])
 def test_growth_about_an_offset_equilibrium(m, offset, hold):
     # mismatch moves the equilibrium by a hundred times the nudge or more
-    assert measure.growth(*loop(m, offset=offset, hold=hold)) - 1 == near(m - 1, 0.015)
+    assert growth_m(*loop(m, offset=offset, hold=hold, loss=QUARTER), loss=QUARTER) - 1 == near(m - 1, 0.015)
 
 
 def test_growth_tells_one_half_from_two():
-    assert measure.growth(*loop(2.0, offset=(1e-3, 1e-3))) > 1.5 > measure.growth(*loop(1.2, offset=(1e-3, 1e-3)))
+    assert growth_m(*loop(2.0, offset=(1e-3, 1e-3))) > 1.5 > growth_m(*loop(1.2, offset=(1e-3, 1e-3)))
 
 
 @pytest.mark.parametrize("m", [1.2, 2.0])
 @pytest.mark.parametrize("ratio", [0.5, 3.0])
 def test_growth_uses_the_capacitance_ratio(m, ratio):
-    time, v2, v3 = loop(m, c2=ratio * 4e-12)
-    assert measure.growth(time, v2, v3, ratio) - 1 == near(m - 1, 0.01)
+    time, v2, v3 = loop(m, c2=ratio * 4e-12, loss=QUARTER)
+    assert growth_m(time, v2, v3, ratio, loss=QUARTER) - 1 == near(m - 1, 0.01)
 
 
 def test_growth_stops_before_the_limiting():
@@ -605,7 +615,7 @@ def test_growth_stops_before_the_limiting():
     time, v2, v3 = loop(1.5, stop=12 / 39375 * 1.5)
     energy = v2 ** 2 + 2 * v3 ** 2
     compression = 1 / np.sqrt(1 + energy / (1e-3 * energy.max()))
-    assert measure.growth(time, v2 * compression, v3 * compression) - 1 == near(0.5, 0.015)
+    assert growth_m(time, v2 * compression, v3 * compression) - 1 == near(0.5, 0.015)
 
 
 @pytest.mark.parametrize("offset", [(0.0, 0.0), (1e-3, 1e-3), (-2e-3, 1e-3)])
@@ -613,49 +623,49 @@ def test_growth_stops_before_the_limiting():
 @pytest.mark.parametrize("m", [0.6, 0.95, 1.0])
 def test_decay_is_no_growth(m, offset, hold):
     with pytest.raises(measure.MeasureError):
-        measure.growth(*loop(m, start=0.05, offset=offset, hold=hold, stop=1e-3))
+        growth_m(*loop(m, start=0.05, offset=offset, hold=hold, stop=1e-3))
 
 
 @pytest.mark.parametrize("hold", [0, 5])
 def test_latched_loop_is_no_growth(hold):
     # beyond M = 1 + 2 sqrt(C1 / C2) the loop runs away without oscillating
     with pytest.raises(measure.MeasureError):
-        measure.growth(*loop(3.0, offset=(1e-3, 1e-3), hold=hold))
+        growth_m(*loop(3.0, offset=(1e-3, 1e-3), hold=hold))
 
 
 def test_growth_with_garbled_input_fails():
     time, v2, v3 = loop(1.5)
     with pytest.raises(measure.MeasureError):
-        measure.growth(time[:-1], v2, v3)
+        growth_m(time[:-1], v2, v3)
     with pytest.raises(measure.MeasureError):
-        measure.growth(time[::-1], v2, v3)
+        growth_m(time[::-1], v2, v3)
     with pytest.raises(measure.MeasureError):
-        measure.growth(time[:10], v2[:10], v3[:10])
+        growth_m(time[:10], v2[:10], v3[:10])
     with pytest.raises(measure.MeasureError):
-        measure.growth(time[:, None], v2[:, None], v3[:, None])
+        growth_m(time[:, None], v2[:, None], v3[:, None])
     with pytest.raises(measure.MeasureError):
-        measure.growth(time, np.zeros_like(v2), np.zeros_like(v3))
+        growth_m(time, np.zeros_like(v2), np.zeros_like(v3))
     for ratio in (0.0, -2.0, math.nan):
         with pytest.raises(measure.MeasureError):
-            measure.growth(time, v2, v3, ratio)
+            growth_m(time, v2, v3, ratio)
     for low, high in ((0.0, 0.1), (0.1, 0.01), (1e-8, 2.0), (1e-3, 1e-3)):
         with pytest.raises(measure.MeasureError):
-            measure.growth(time, v2, v3, low=low, high=high)
+            growth_m(time, v2, v3, low=low, high=high)
     for damage in (lambda t: np.concatenate((t[:5000], [t[5001], t[5000]], t[5002:])),
                    lambda t: np.concatenate((t[:5001], [t[5000]], t[5002:])),
                    lambda t: np.where(t == t[300], math.nan, t)):
         with pytest.raises(measure.MeasureError):
-            measure.growth(damage(time), v2, v3)
+            growth_m(damage(time), v2, v3)
     for wave in (v2, v3):
         saved = wave[100]
         wave[100] = math.nan
         with pytest.raises(measure.MeasureError):
-            measure.growth(time, v2, v3)
+            growth_m(time, v2, v3)
         wave[100] = saved
 
 
 def test_growth_window_may_reach_the_peak():
-    assert measure.growth(*loop(1.5), high=1.0) - 1 == near(0.5, 0.015)
+    assert growth_m(*loop(1.5), high=1.0) - 1 == near(0.5, 0.015)
 
 
 def test_growth_that_falls_back_fails():
@@ -666,25 +676,25 @@ def test_growth_that_falls_back_fails():
     v2 = np.concatenate((v2, v2[-1] * tail))
     v3 = np.concatenate((v3, v3[-1] * tail))
     with pytest.raises(measure.MeasureError):
-        measure.growth(time, v2, v3)
+        growth_m(time, v2, v3)
 
 
 @pytest.mark.parametrize("m", [1.2, 1.5])
 def test_growth_on_a_coarse_record(m):
     time, v2, v3 = loop(m)
-    assert measure.growth(time[::300], v2[::300], v3[::300]) - 1 == near(m - 1, 0.015)
+    assert growth_m(time[::300], v2[::300], v3[::300]) - 1 == near(m - 1, 0.015)
 
 
 def test_growth_on_too_few_points_fails():
     time, v2, v3 = loop(1.5)
     with pytest.raises(measure.MeasureError):
-        measure.growth(time[::1000], v2[::1000], v3[::1000])
+        growth_m(time[::1000], v2[::1000], v3[::1000])
 
 
 def test_growth_with_one_crossing_fails():
     # at M = 2.3 V3 crosses zero once in the window, and one crossing gives no period
     with pytest.raises(measure.MeasureError):
-        measure.growth(*loop(2.3))
+        growth_m(*loop(2.3))
 
 
 @pytest.mark.parametrize("m", [1.3, 1.8, 2.4])
@@ -695,7 +705,6 @@ def test_m_against_a_quarter_loss(m):
     sigma, omega0 = measure.growth_rate(time, v2, v3, 2.0)
     assert omega0 == pytest.approx(gm / (c1 * math.sqrt(2)), rel=0.01)
     assert measure.negative_conductance_ratio(sigma, c1, gm / 4) == pytest.approx(m, rel=0.01)
-    assert measure.growth(time, v2, v3, 2.0) - 1 == pytest.approx((m - 1) / 4, rel=0.02)
 
 
 def test_m_with_garbled_values_fails():
