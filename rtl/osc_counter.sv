@@ -13,10 +13,20 @@ module osc_counter #(
 
     localparam int TIMER_BITS = $clog2(TIMEOUT + 1);
 
+    logic                  start_meta, start_sync;
     logic                  osc_meta, osc_sync, osc_last;
     logic                  rise, window, timeout;
     logic [4:0]            rises;
     logic [TIMER_BITS-1:0] timer;
+
+    // start synchroniser
+    // Every register of the measurement is cleared from start_sync alone, because a start edge
+    // near the clock edge could otherwise clear the timer and the edge count in different cycles.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            {start_meta, start_sync} <= '0;
+        else
+            {start_meta, start_sync} <= {start, start_meta};
 
     // osc synchroniser and edge detect
     always_ff @(posedge clk or negedge rst_n)
@@ -27,7 +37,7 @@ module osc_counter #(
 
     assign rise = osc_sync & ~osc_last;
 
-    // Rising edges are numbered from 0 at the first one seen after start, and
+    // Rising edges are numbered from 0 at the first one seen after start_sync, and
     // rises holds how many have been seen. The window opens on the cycle that
     // sees edge 8 and closes on the cycle that sees edge 24, so count is the
     // number of clk cycles from edge 8 to edge 24 (16 periods).
@@ -41,7 +51,7 @@ module osc_counter #(
             timer <= '0;
             count <= '0;
             done  <= 1'b0;
-        end else if (!start) begin
+        end else if (!start_sync) begin
             rises <= '0;
             timer <= '0;
             count <= '0;
