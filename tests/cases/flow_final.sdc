@@ -1,0 +1,8 @@
+current_design osc_counter
+create_clock -name clk -period 50.0000 [get_ports {clk}]
+set_propagated_clock [get_clocks {clk}]
+set_max_delay -ignore_clock_latency\
+    -from [list [get_ports {osc}]\
+           [get_ports {start}]] 5.0000
+set_timing_derate -early 0.9500
+set_timing_derate -late 1.0500
