@@ -1,7 +1,7 @@
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 
-.PHONY: all trimmed gmid counter caps calibrate crossings peak layout test check clean
+.PHONY: all trimmed gmid counter tb caps calibrate crossings peak layout flow test check clean
 
 all: trimmed
 
@@ -37,6 +37,15 @@ peak: gmid counter layout
 # integ2 as drawn, rebuilt every time from the netlists' sizes
 layout:
 	$(PYTHON) layout/integ2.py build/gds/integ2.gds
+
+# the counter through the stock OpenROAD flow in build/flow, then its generated picture in doc/
+flow:
+	NUM_CORES=$(JOBS) flow/run.sh
+	$${PYTHON_EXE:-python3} doc/counter_layout.py
+
+# the counter's self-checking bench and reset test, built from source in the run folder
+tb:
+	signoff sim signoff/filter.toml counter --corner tt --out build/signoff/counter
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,386 @@
+import json
+import math
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from benches import model as bench
+from benches import model_decks
+from ladder import measure, model, prototype
+
+DESIGN = prototype.design()
+GM = DESIGN.gm
+BAND = np.logspace(2, 5, 3001)
+# (name, node, reads, sign, count) as the README's state equations give them
+WIRING = [("in", "V2", "input", 1, 2), ("term1", "V2", "V2", -1, 1), ("feed", "V2", "V3", -1, 1),
+          ("from2", "V3", "V2", 1, 1), ("from4", "V3", "V4", -1, 1),
+          ("from3", "V4", "V3", 1, 1), ("term3", "V4", "V4", -1, 1)]
+
+
+def near(value, rel):
+    return pytest.approx(value, rel=rel, abs=0)
+
+
+def ladder(gm=GM, losses=(0.0, 0.0, 0.0), scale=1.0, noise=None, phase_deg=0.0):
+    """The leapfrog of the design values, each node's conductance a share of gm."""
+    capacitances = (DESIGN.c1, DESIGN.c2, DESIGN.c3)
+    nodes = tuple(model.Node(name, c * scale, loss * gm) for name, c, loss in zip(model.STATES, capacitances, losses))
+    noise = noise or {}
+    units = tuple(model.Unit(name, node, reads, sign, gm, phase_deg, count, noise.get(name, model.Noise()),
+                             loop=name in ("feed", "from2"))
+                  for name, node, reads, sign, count in WIRING)
+    return model.Ladder(nodes, units)
+
+
+def butterworth_power(frequency):
+    return 1 / (1 + prototype.epsilon() ** 2 * (frequency / prototype.EDGE_HZ) ** 6)
+
+
+def cramer_transfer(frequency, node):
+    """V4 over a current into one node of the ideal ladder, by Cramer's rule on the written-out matrix."""
+    s = 2j * np.pi * frequency
+    a = np.array([[s * DESIGN.c1 + GM, GM + 0 * s, 0 * s],
+                  [-GM + 0 * s, s * DESIGN.c2, GM + 0 * s],
+                  [0 * s, -GM + 0 * s, s * DESIGN.c3 + GM]])
+    determinant = (a[0, 0] * (a[1, 1] * a[2, 2] - a[1, 2] * a[2, 1]) - a[0, 1] * (a[1, 0] * a[2, 2] - a[1, 2] * a[2, 0])
+                   + a[0, 2] * (a[1, 0] * a[2, 1] - a[1, 1] * a[2, 0]))
+    cofactor = {"V2": a[1, 0] * a[2, 1] - a[1, 1] * a[2, 0], "V3": -(a[0, 0] * a[2, 1] - a[0, 1] * a[2, 0]),
+                "V4": a[0, 0] * a[1, 1] - a[0, 1] * a[1, 0]}[node]
+    return cofactor / determinant
+
+
+# cutoff and gain
+
+def test_ideal_units_give_the_prototype_edge():
+    assert ladder().edge() == near(prototype.EDGE_HZ, 1e-8)
+
+
+def test_ideal_units_give_the_butterworth_response():
+    frequency = np.array([1e3, 10e3, 20e3, 50e3, 120e3])
+    assert np.abs(ladder().response(frequency)) ** 2 == pytest.approx(butterworth_power(frequency), rel=1e-9)
+
+
+def test_infinite_node_gain_gives_no_gain_error():
+    assert abs(ladder().gain_error_db()) < 1e-9
+
+
+def test_finite_node_gain_in_both_orders():
+    # DC: V4 [(1 + e2)(1 + e3 (1 + e4)) + (1 + e4)] = 2 Vin, so V2 and V3 are not interchangeable
+    def exact(e2, e3, e4):
+        return 20 * math.log10(2 / ((1 + e2) * (1 + e3 * (1 + e4)) + (1 + e4)))
+    for losses in ((0.04, 0.02, 0.01), (0.02, 0.04, 0.01)):
+        assert ladder(losses=losses).gain_error_db(1e-3) == near(exact(*losses), 1e-6)
+    assert exact(0.04, 0.02, 0.01) != pytest.approx(exact(0.02, 0.04, 0.01), rel=1e-6)
+
+
+def test_halving_every_gm_halves_the_edge():
+    assert ladder(gm=GM / 2).edge() == near(prototype.EDGE_HZ / 2, 1e-8)
+    assert ladder(gm=GM / 2, losses=(0.01, 0.02, 0.03)).edge() == near(ladder(losses=(0.01, 0.02, 0.03)).edge() / 2, 1e-8)
+
+
+def test_a_wrong_sign_breaks_the_response():
+    units = tuple(replace(unit, sign=1) if unit.name == "from4" else unit for unit in ladder().units)
+    assert replace(ladder(), units=units).edge() != near(prototype.EDGE_HZ, 0.05)
+
+
+def test_swept_edge_reads_like_the_benches():
+    assert ladder().swept_edge() == near(measure.edge(model.GRID, ladder().gain_db(model.GRID)), 1e-12)
+    assert ladder().swept_edge() == near(prototype.EDGE_HZ, 3e-3)
+
+
+def test_design_review_r1():
+    # node losses 0.04, 0.02, 0.02 and every capacitor scaled together until the edge is 20.0 kHz
+    losses, scale = (0.04, 0.02, 0.02), 1.0
+    for _ in range(6):
+        scale *= ladder(losses=losses, scale=scale).edge() / prototype.EDGE_HZ
+    trimmed = ladder(losses=losses, scale=scale)
+    assert trimmed.edge() == near(prototype.EDGE_HZ, 1e-6)
+    assert trimmed.gain_db([120e3])[0] == pytest.approx(-37.93, abs=0.01)
+    assert ladder().gain_db([120e3])[0] == pytest.approx(prototype.magnitude_db(120e3, 3), abs=1e-9)
+
+
+# excess phase
+
+def test_excess_phase_grows_with_frequency():
+    unit = model.Unit("u", "V2", "V3", -1, 1e-6, phase_deg=-0.1)
+    assert np.degrees(np.angle(unit.transconductance([model.PHASE_HZ, 2 * model.PHASE_HZ]))) == pytest.approx([-0.1, -0.2], rel=1e-9)
+
+
+def test_lagging_units_peak_and_leading_units_droop():
+    lagging, leading = ladder(phase_deg=-1.0), ladder(phase_deg=1.0)
+    assert lagging.gain_db([18e3])[0] > ladder().gain_db([18e3])[0] > leading.gain_db([18e3])[0]
+    assert lagging.edge() > ladder().edge() > leading.edge()
+
+
+# noise
+
+@pytest.mark.parametrize("name, node", [("term1", "V2"), ("feed", "V2"), ("from2", "V3"), ("from3", "V4"), ("term3", "V4")])
+def test_one_units_noise_gives_its_own_transfer_integral(name, node):
+    density = 1e-14
+    alone = ladder(noise={name: model.Noise(thermal=density)})
+    expected = math.sqrt(np.trapezoid(density * np.abs(GM * cramer_transfer(BAND, node)) ** 2, BAND))
+    assert alone.integrated_noise(BAND) == near(expected, 1e-6)
+
+
+def test_a_unit_on_v2_carries_half_the_response():
+    density = 1e-14
+    alone = ladder(noise={"term1": model.Noise(thermal=density)})
+    expected = math.sqrt(np.trapezoid(density * butterworth_power(BAND) / 4, BAND))
+    assert alone.integrated_noise(BAND) == near(expected, 1e-6)
+
+
+def test_the_input_pair_counts_its_two_units():
+    one = ladder(noise={"term1": model.Noise(thermal=1e-14)}).integrated_noise(BAND)
+    pair = ladder(noise={"in": model.Noise(thermal=1e-14)}).integrated_noise(BAND)
+    assert pair == near(one * math.sqrt(2), 1e-9)
+
+
+def test_noise_adds_in_power_with_flicker_and_paths():
+    flicker = model.Noise(flicker=1e-11)
+    assert flicker.density([100.0, 1e3]) == pytest.approx([1e-13, 1e-14], rel=1e-12)
+    source = model.Table((1.0, 1e7), (2e-16, 2e-16))
+    with_source = tuple(replace(unit, path_noise=source) if unit.name == "in" else unit for unit in ladder().units)
+    parts = [ladder(noise={"term1": model.Noise(thermal=1e-14)}), ladder(noise={"term3": flicker}),
+             replace(ladder(), units=with_source)]
+    both = ladder(noise={"term1": model.Noise(thermal=1e-14), "term3": flicker})
+    both = replace(both, units=tuple(replace(unit, path_noise=source) if unit.name == "in" else unit for unit in both.units))
+    total = math.sqrt(sum(part.integrated_noise(BAND) ** 2 for part in parts))
+    assert both.integrated_noise(BAND) == near(total, 1e-9)
+    # the source's noise reaches both input units at once, so it passes as the input does
+    assert parts[2].integrated_noise(BAND) == near(math.sqrt(np.trapezoid(2e-16 * butterworth_power(BAND), BAND)), 1e-6)
+
+
+def test_a_paths_lag_acts_as_the_units_own():
+    frequency = np.array([1.0, 20e3, 1e7])
+    lag = model.Transfer(tuple(frequency), tuple(np.cos(np.radians(-0.5) * frequency / 20e3)),
+                         tuple(np.sin(np.radians(-0.5) * frequency / 20e3)))
+    through_path = tuple(replace(unit, path=lag) if unit.name == "term1" else unit for unit in ladder().units)
+    own_phase = tuple(replace(unit, phase_deg=-0.5) if unit.name == "term1" else unit for unit in ladder().units)
+    grid = np.array([5e3, 20e3, 120e3])
+    assert replace(ladder(), units=through_path).response([20e3]) == pytest.approx(
+        replace(ladder(), units=own_phase).response([20e3]), rel=1e-9)
+    assert replace(ladder(), units=through_path).edge() > ladder().edge()
+    assert np.all(np.abs(replace(ladder(), units=through_path).response(grid)) > 0)
+
+
+def test_transfers_interpolate_both_parts_and_refuse_garbage():
+    transfer = model.Transfer((10.0, 1000.0), (1.0, -1.0), (0.0, -2.0))
+    assert transfer([100.0])[0] == pytest.approx(0.0 - 1.0j, rel=1e-12)
+    with pytest.raises(model.ModelError):
+        transfer([1e4])
+    with pytest.raises(model.ModelError):
+        model.Transfer((10.0, 1000.0), (1.0, float("nan")), (0.0, 0.0))
+    with pytest.raises(model.ModelError):
+        model.Transfer((10.0, 1000.0), (1.0,), (0.0, 0.0))
+
+
+# mismatch
+
+def test_edge_sensitivities_of_the_ideal_ladder():
+    found, edge = ladder().edge_sensitivity()
+    counts = {name: count for name, _, _, _, count in WIRING}
+    assert sum(counts[name] * value for name, value in found.items()) == near(1.0, 1e-6)
+    # the input pair only scales the gain, and |H|^2 = k^2 / (1 + e^2 x^6) crosses -1 dB at
+    # d ln x / d ln k = 10^0.1 / (3 (10^0.1 - 1)), shared by its two units
+    assert found["in"] == near(10 ** 0.1 / (3 * (10 ** 0.1 - 1)) / 2, 1e-5)
+    assert edge == near(prototype.EDGE_HZ, 1e-8)
+
+
+def test_the_loop_follows_its_two_units_by_a_half_each():
+    loop = ladder().loop_sensitivity()
+    assert loop == {"in": 0.0, "term1": 0.0, "feed": 0.5, "from2": 0.5, "from4": 0.0, "from3": 0.0, "term3": 0.0}
+
+
+def test_mismatch_sigmas_follow_the_sensitivities():
+    found, _ = ladder().edge_sensitivity()
+    counts = {name: count for name, _, _, _, count in WIRING}
+    loop = ladder().loop_sensitivity()
+    edge_sigma, count_sigma = ladder().mismatch(0.002)
+    assert edge_sigma == near(0.002 * math.sqrt(sum(counts[n] * found[n] ** 2 for n in found)), 1e-9)
+    assert count_sigma == near(0.002 * math.sqrt(sum(counts[n] * (loop[n] - found[n]) ** 2 for n in found)), 1e-9)
+    assert ladder().mismatch(0.004) == pytest.approx((2 * edge_sigma, 2 * count_sigma), rel=1e-9)
+    assert edge_sigma != near(count_sigma, 0.01)
+
+
+def test_a_loop_of_other_than_two_units_fails():
+    units = tuple(replace(unit, loop=unit.name == "feed") for unit in ladder().units)
+    with pytest.raises(model.ModelError):
+        replace(ladder(), units=units).loop_sensitivity()
+    units = tuple(replace(unit, loop=unit.name in ("term1", "term3")) for unit in ladder().units)
+    with pytest.raises(model.ModelError):
+        replace(ladder(), units=units).loop_sensitivity()
+
+
+# tables and garbled parameters
+
+def test_tables_interpolate_in_log_frequency():
+    table = model.Table((10.0, 1000.0), (1.0, 3.0))
+    assert table([100.0])[0] == near(2.0, 1e-12)
+    with pytest.raises(model.ModelError):
+        table([5.0])
+    with pytest.raises(model.ModelError):
+        table([2000.0])
+
+
+@pytest.mark.parametrize("frequency, values", [((10.0, 1.0), (1.0, 1.0)), ((10.0, 100.0), (1.0, float("nan"))),
+                                               ((10.0, 100.0), (1.0, -1.0)), ((10.0, 100.0), (1.0,)), ((10.0,), (1.0,))])
+def test_garbled_tables_fail(frequency, values):
+    with pytest.raises(model.ModelError):
+        model.Table(frequency, values)
+
+
+@pytest.mark.parametrize("change", [dict(gm=float("nan")), dict(gm=-1e-6), dict(gm="1e-6"), dict(sign=0), dict(sign=True),
+                                    dict(node="V5"), dict(reads="V1"), dict(count=0), dict(phase_deg=float("inf"))])
+def test_garbled_units_fail(change):
+    settings = dict(name="u", node="V2", reads="V3", sign=-1, gm=1e-6) | change
+    with pytest.raises(model.ModelError):
+        model.Unit(**settings)
+
+
+def test_garbled_nodes_and_ladders_fail():
+    with pytest.raises(model.ModelError):
+        model.Node("V2", 0.0)
+    with pytest.raises(model.ModelError):
+        model.Node("V2", 1e-12, -1e-9)
+    with pytest.raises(model.ModelError):
+        model.Node("V1", 1e-12)
+    nodes, units = ladder().nodes, ladder().units
+    with pytest.raises(model.ModelError):
+        model.Ladder(nodes[:2], units)
+    with pytest.raises(model.ModelError):
+        model.Ladder(nodes, tuple(unit for unit in units if unit.reads != "input"))
+    with pytest.raises(model.ModelError):
+        model.Ladder(nodes, units + units[:1])
+    with pytest.raises(model.ModelError):
+        ladder().response([0.0])
+
+
+def parameters():
+    """The ideal ladder as bench model writes its block parameters."""
+    frequency = [1.0, 1e7]
+    nodes = [{"name": name, "frequency_hz": frequency, "capacitance_f": [c, c], "conductance_s": [0.0, 0.0]}
+             for name, c in zip(model.STATES, (DESIGN.c1, DESIGN.c2, DESIGN.c3))]
+    units = [{"name": name, "node": node, "reads": reads, "sign": sign, "count": count, "gm_s": GM, "phase_deg": 0.0,
+              "loop": name in ("feed", "from2"), "noise_frequency_hz": frequency, "noise_v2_per_hz": [1e-14, 1e-14]}
+             for name, node, reads, sign, count in WIRING]
+    units[0] |= {"path_frequency_hz": frequency, "path_real": [1.0, 1.0], "path_imaginary": [0.0, 0.0],
+                 "path_noise_frequency_hz": frequency, "path_noise_v2_per_hz": [0.0, 0.0]}
+    return {"nodes": nodes, "units": units}
+
+
+def test_block_parameters_read_back(tmp_path):
+    path = tmp_path / "model_parameters.json"
+    path.write_text(json.dumps(parameters()))
+    read = model.load(path)
+    assert read.edge() == near(prototype.EDGE_HZ, 1e-8)
+    white = ladder(noise={name: model.Noise(thermal=1e-14) for name, *_ in WIRING})
+    assert read.integrated_noise(BAND) == near(white.integrated_noise(BAND), 1e-9)
+
+
+@pytest.mark.parametrize("garble", ["no_units", "no_gm", "short_table", "no_path_noise", "no_file", "not_json"])
+def test_garbled_block_parameters_fail(tmp_path, garble):
+    found = parameters()
+    if garble == "no_units":
+        del found["units"]
+    elif garble == "no_gm":
+        del found["units"][3]["gm_s"]
+    elif garble == "short_table":
+        found["nodes"][1]["capacitance_f"] = [1e-12]
+    elif garble == "no_path_noise":
+        del found["units"][0]["path_noise_v2_per_hz"]
+    path = tmp_path / "model_parameters.json"
+    if garble == "not_json":
+        path.write_text("{nodes")
+    elif garble != "no_file":
+        path.write_text(json.dumps(found))
+    with pytest.raises(model.ModelError):
+        model.load(path)
+
+
+# the bench's reading of its blocks
+
+def test_phase_against_the_units_own_sign():
+    frequency = np.array([10.0, 10e3, 20e3, 40e3])
+    lagging = -1e-6 * np.exp(-1j * np.radians(0.03) * frequency / 20e3)
+    assert bench._phase_deg(frequency, lagging) == near(-0.03, 1e-9)
+    assert bench._phase_deg(frequency, -lagging) == near(-0.03, 1e-9)
+    assert bench._phase_deg(frequency, np.conj(lagging)) == near(0.03, 1e-9)
+
+
+def test_noise_fit_recovers_thermal_and_flicker():
+    frequency = np.logspace(1, math.log10(2e5), 81)
+    thermal, flicker = bench.fit_noise(frequency, 7e-14 + 1.2e-10 / frequency)
+    assert (thermal, flicker) == (near(7e-14, 1e-9), near(1.2e-10, 1e-9))
+    with pytest.raises(model.ModelError):
+        bench.fit_noise(frequency, np.full(81, np.nan))
+    with pytest.raises(model.ModelError):
+        bench.fit_noise(frequency[:2], np.ones(2))
+
+
+def test_noise_share_of_a_node():
+    units = [{"count": 2, "gm_s": 1e-6}, {"count": 1, "gm_s": 2e-6}]
+    assert bench.noise_share([6e-24], units)[0] == near(1e-12, 1e-12)
+
+
+# the netlist as the decks read it
+
+def test_units_of_the_netlist_follow_the_state_equations():
+    found = {unit["name"]: (unit["node"], unit["reads"], unit["sign"], unit["count"]) for unit in model_decks.units()}
+    assert found == {"integ1.in": ("V2", "input", 1, 2), "integ1.term": ("V2", "V2", -1, 1),
+                     "integ1.v3": ("V2", "V3", -1, 1), "integ2.v2": ("V3", "V2", 1, 1),
+                     "integ2.v4": ("V3", "V4", -1, 1), "integ3.v3": ("V4", "V3", 1, 1),
+                     "integ3.term": ("V4", "V4", -1, 1)}
+
+
+def test_the_self_test_loop_is_the_tau_2tau_pair():
+    assert {unit["name"] for unit in model_decks.units() if unit["loop"]} == {"integ1.v3", "integ2.v2"}
+
+
+def test_each_node_deck_takes_the_top_levels_parts_on_it():
+    names = {state: {part[0] for part in model_decks._loads(state)[0]} for state in ("V2", "V3", "V4")}
+    assert {"xneg", "xkick", "xkickbuffer", "xgterm1", "xgterm4", "xloss1", "xloss12", "xgloss"} <= names["V2"]
+    assert names["V3"] == {"xcmp"}
+    assert names["V4"] == {"xgfeed1", "xgfeed2", "xgfeed3", "xgfeed4"}
+    assert not names["V2"] & names["V4"]
+
+
+def test_a_wrongly_wired_unit_fails(monkeypatch):
+    cell_ports, parts = model_decks.schematic("integ2")
+    parts = [(name, ["v4p", "v2n"] + nets[2:], cell, settings) if name == "xfrom4" else (name, nets, cell, settings)
+             for name, nets, cell, settings in parts]
+    real = model_decks.schematic
+    monkeypatch.setattr(model_decks, "schematic", lambda cell: (cell_ports, parts) if cell == "integ2" else real(cell))
+    with pytest.raises(model_decks.NetlistError):
+        model_decks.units()
+
+
+@pytest.fixture
+def bare_head(monkeypatch):
+    monkeypatch.setattr(model_decks.common, "head", lambda title: f"* {title}\n")
+
+
+def test_node_decks_take_each_path_to_a_pair(bare_head):
+    found = {state: model_decks.node_deck(state, 6) for state in ("input", "V2", "V3", "V4")}
+    assert found["input"][2] == [("integ1.in", "in1p", "in1n")]
+    assert found["V2"][1:] == (["inp", "termp", "v3p"], [("integ1.term", "term2p", "term2n")])
+    assert found["V3"][1:] == (["v2p", "v4p"], [])
+    assert found["V4"][1:] == (["v3p", "termp"], [("integ2.v4", "feed4p", "feed4n")])
+    v2, v4 = found["V2"][0], found["V4"][0]
+    assert "xi1_node drive_inp drive_inn drive_termp drive_termn drive_v3p drive_v3n v2p v2n" in v2
+    assert "xi1_reads hold hold term2p term2n hold hold xi1_reads_outp" in v2
+    assert "xkick v2p kick" in v2 and "cload" not in v2
+    assert "cloadp outp 0 2p" in v4 and "xi3_reads hold hold outp outn" in v4
+    assert "rinp sourcep inp 10k" in found["input"][0]
+
+
+def test_mismatch_header_switches_mismatch_on_with_its_own_seed(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param MC_MM_SWITCH=0\n.option seed=1 reltol=1e-4\n.temp 27\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    model_decks.mismatch_header(tmp_path, seed=11)
+    text = (tmp_path / "mismatch_header.spice").read_text()
+    assert ".param MC_MM_SWITCH=1\n" in text and ".option seed=11 reltol=1e-4" in text and "MC_MM_SWITCH=0" not in text
+    header.write_text("* tt\n.param MC_MM_SWITCH=0\n.temp 27\n")
+    with pytest.raises(model_decks.spice.SimulationError):
+        model_decks.mismatch_header(tmp_path)
