@@ -1,7 +1,7 @@
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 
-.PHONY: all trimmed gmid counter tb caps calibrate crossings peak layout flow test check clean
+.PHONY: all trimmed gmid counter tb caps calibrate crossings peak drift mismatch datasheet layout flow test check clean
 
 all: trimmed
 
@@ -33,6 +33,19 @@ crossings: gmid counter layout
 
 peak: gmid counter layout
 	$(PYTHON) crossings/record.py peak
+
+# outside ci: the edge's drift over temperature from a 27 c trim, from the model with transistor spot checks
+# (doc/drift.rst), and the count error over mismatch samples against the model's sigma (doc/mismatch.rst)
+drift: gmid counter layout
+	$(PYTHON) crossings/record.py drift
+
+mismatch: gmid counter layout
+	$(PYTHON) crossings/record.py mismatch
+
+# the datasheet's generated tables and curves, from the last make check, make drift and make mismatch
+datasheet:
+	$(PYTHON) doc/tables.py
+	$(PYTHON) doc/plots.py
 
 # integ2 as drawn, rebuilt every time from the netlists' sizes
 layout:

@@ -2,6 +2,7 @@
 
 import argparse
 import datetime
+import json
 import re
 import shlex
 import subprocess
@@ -9,6 +10,8 @@ import sys
 import time
 import tomllib
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "crossings/filter.toml"
@@ -52,8 +55,15 @@ def netlists(bench):
         " The integrators and the top level are the files in spice/."
 
 
-def run(bench, corner, options=()):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1", *options]
+def run(bench, corner, options=(), config=CONFIG, out=None):
+    command = ["signoff", "sim", config, bench, "--corner", corner, *options]
+    if "--samples" not in options:
+        command += ["--samples", "0"]
+    if "-j" not in options:
+        command += ["-j", "1"]
+    name = tomllib.loads((ROOT / config).read_text()).get("name", Path(config).stem)
+    out = out or f"build/signoff/{name}.sim.{bench}"
+    command += ["--out", out]
     started = time.monotonic()
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     result = {"command": shlex.join(command), "code": done.returncode, "seconds": time.monotonic() - started,
@@ -61,7 +71,7 @@ def run(bench, corner, options=()):
     lines = (done.stdout + done.stderr).split("\n")
     head = f"{bench} {corner}: "
     summary = next((line[len(head):] for line in lines if line.startswith(head)), None)
-    folder = ROOT / f"build/signoff/crossings.sim.{bench}/spec/{bench}/{corner}"
+    folder = ROOT / out / "spec" / bench / corner
     if summary is None:
         result["notes"].append("signoff printed no result: " + " ".join(line for line in lines if line)[:300])
     elif not re.match(r"\w+=", summary):
@@ -172,10 +182,147 @@ def record_peak():
     return 0 if figures and not result["code"] else 1
 
 
+DRIFT_CONFIG = "characterise/drift.toml"
+DRIFT_CORNERS = ["tt", "ss_cold", "ff_hot"]
+MODEL_CELSIUS = [-40, -20, 0, 27, 50, 85]
+CHECK_CELSIUS = [-40, 85]
+
+
+def sweep(bench, corner, options, config, out, jobs=1):
+    """One signoff sim over a corner's temperature sweep or samples: the command, its exit code and the
+    figures of every run folder it left."""
+    command = ["signoff", "sim", config, bench, "--corner", corner, "-j", str(jobs), "--out", out, *options]
+    started = time.monotonic()
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    runs = {}
+    for folder in sorted((ROOT / out / "spec" / bench).glob("*")):
+        log = folder / "command.log"
+        if log.exists():
+            found = re.findall(r"^(\w+) = ([-+.\deE]+)\s*$", log.read_text(errors="replace"), re.M)
+            runs[folder.name] = {name: float(value) for name, value in found}
+    if done.returncode or not runs:
+        print(f"{shlex.join(command)}: exit {done.returncode}\n" + (done.stdout + done.stderr)[-2000:], file=sys.stderr)
+    return {"command": shlex.join(command), "code": done.returncode, "runs": runs,
+            "seconds": time.monotonic() - started}
+
+
+def celsius(folder):
+    return float(re.search(r"_temp_([-+.\d]+)$", folder)[1])
+
+
+def record_drift():
+    started = datetime.datetime.now(datetime.timezone.utc)
+    record = {"model": {}, "transistors": {}, "codes": {}, "commands": []}
+    rows, failed = [], False
+    for corner in DRIFT_CORNERS:
+        temperatures = ",".join(f"{t:g}" for t in CHECK_CELSIUS)
+        checked = sweep("drift", corner, ["--samples", "0", "--at", f"temp={temperatures}"], DRIFT_CONFIG,
+                        f"build/signoff/drift_{corner}", len(CHECK_CELSIUS))
+        record["commands"].append(checked["command"])
+        points = sorted((celsius(name), run) for name, run in checked["runs"].items() if "f1db_khz" in run)
+        codes = {int(run["code"]) for _, run in points}
+        if checked["code"] or len(points) != len(CHECK_CELSIUS) or len(codes) != 1:
+            failed = True
+            print(f"drift {corner}: the transistors' runs failed or picked different codes", file=sys.stderr)
+            continue
+        code = codes.pop()
+        trimmed = points[0][1]["f1db_27c_khz"]
+        record["codes"][corner] = code
+        record["transistors"][corner] = {"celsius": [t for t, _ in points], "f1db_khz": [run["f1db_khz"] for _, run in points],
+                                         "f1db_27c_khz": trimmed, "drift_pct": [run["drift_pct"] for _, run in points]}
+
+        temperatures = ",".join(f"{t:g}" for t in MODEL_CELSIUS)
+        modelled = sweep("model_at_code", corner, ["--samples", "0", "--at", f"temp={temperatures}", "-D", f"code={code}"],
+                         DRIFT_CONFIG, f"build/signoff/drift_model_{corner}", 3)
+        record["commands"].append(modelled["command"])
+        curve = sorted((celsius(name), run["f1db_khz"]) for name, run in modelled["runs"].items() if "f1db_khz" in run)
+        at_trim = dict(curve).get(27.0)
+        if modelled["code"] or len(curve) != len(MODEL_CELSIUS) or at_trim is None:
+            failed = True
+            print(f"drift {corner}: the model's runs failed", file=sys.stderr)
+            continue
+        record["model"][corner] = {"celsius": [t for t, _ in curve], "f1db_khz": [edge for _, edge in curve],
+                                   "drift_pct": [(edge / at_trim - 1) * 100 for _, edge in curve]}
+        for (t, run) in points:
+            model_edge = dict(curve).get(t)
+            rows.append([corner, str(code), f"{t:g}", f"{trimmed:.3f}", f"{run['f1db_khz']:.3f}", f"{run['drift_pct']:+.2f}",
+                         f"{model_edge:.3f}" if model_edge else "-",
+                         f"{(model_edge / at_trim - 1) * 100:+.2f}" if model_edge else "-"])
+
+    folder = ROOT / "build/drift"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "drift.json").write_text(json.dumps(record, indent=1) + "\n")
+    curves = [[corner, str(record["codes"].get(corner, "-"))] +
+              [f"{edge:.3f} ({change:+.2f} %)" for edge, change in zip(curve["f1db_khz"], curve["drift_pct"])]
+              for corner, curve in record["model"].items()]
+    page = ["..", "   generated by crossings/record.py (make drift); edit the generator, not this file", "",
+            f"The runs below started at {started:%Y-%m-%d %H:%M} UTC, outside CI. At each process corner (with its own",
+            "supply and passives) the self-test picked the code at 27 C, and that code was kept at every",
+            "temperature. The transistors' figures come from bench drift (the self-test and response at 27 C, then",
+            "the response at the run's temperature), and the model's from bench model_at_code at the same code.",
+            "Both simulate integ2 as extracted and every other block as its schematic. The commands were:", ""]
+    page += [f"- ``{command}``" for command in record["commands"]] + [""]
+    page += [table("Model, trimmed -1 dB frequency in kHz and its drift from 27 C",
+                   ["Corner", "Code"] + [f"{t:g} C" for t in MODEL_CELSIUS], curves), "",
+             table("Transistors against the model at the ends of the range",
+                   ["Corner", "Code", "Temperature (C)", "Transistors at 27 C (kHz)", "Transistors (kHz)",
+                    "Transistors' drift (%)", "Model (kHz)", "Model's drift (%)"], rows)]
+    if failed:
+        page += ["", "Some runs failed; the tables hold only those that gave figures."]
+    (ROOT / "doc/drift.rst").write_text("\n".join(page) + "\n")
+    return 1 if failed else 0
+
+
+MISMATCH_SAMPLES = 20
+MISMATCH_SEED = 2
+
+
+def record_mismatch():
+    """The count error and the trimmed edge over mismatch samples on the transistors, against the model's
+    sigma at the same corner."""
+    started = datetime.datetime.now(datetime.timezone.utc)
+    corner = "tt"
+    modelled = sweep("model", corner, ["--samples", "0"], "signoff/filter.toml", "build/signoff/mismatch_model", 1)
+    drawn = sweep("trimmed", corner, ["--samples", str(MISMATCH_SAMPLES), "--seed", str(MISMATCH_SEED)],
+                  "signoff/filter.toml", "build/signoff/mismatch_trimmed", 6)
+    samples = {name: run for name, run in drawn["runs"].items() if "sample" in name and "f1db_khz" in run}
+    if modelled["code"] or drawn["code"] or not samples or corner not in modelled["runs"]:
+        print("mismatch: a run failed", file=sys.stderr)
+        return 1
+    model = modelled["runs"][corner]
+    errors = np.array([(run["predicted_khz"] - run["f1db_khz"]) / run["f1db_khz"] * 100 for run in samples.values()])
+    edges = np.array([run["f1db_khz"] for run in samples.values()])
+    codes = sorted({int(run["code"]) for run in samples.values()})
+    rows = [["count error, predicted less simulated (%)", f"{errors.mean():+.3f}", f"{errors.std(ddof=1):.3f}",
+             f"{errors.min():+.3f} to {errors.max():+.3f}", f"{model['count_error_sigma_pct']:.3f}"],
+            ["trimmed -1 dB frequency (kHz)", f"{edges.mean():.3f}", f"{edges.std(ddof=1) / edges.mean() * 100:.3f} %",
+             f"{edges.min():.3f} to {edges.max():.3f}", f"{model['edge_sigma_pct']:.3f} % (at a fixed code)"]]
+    page = ["Mismatch", "========", "",
+            "This page is generated by crossings/record.py (``make mismatch``), so edit the generator and not the",
+            f"page. The runs started at {started:%Y-%m-%d %H:%M} UTC, outside CI, at tt. The transistors ran bench",
+            f"trimmed over {len(samples)} fixed-seed mismatch samples drawn with seed {MISMATCH_SEED}, which are not",
+            "the samples of the sign-off's own mismatch rows, and each sample picked its own code by the self-test",
+            f"(codes {', '.join(map(str, codes))}). The model's sigma comes from bench model at the nominal corner,",
+            f"from the spread of {model.get('gm_sigma_pct', float('nan')):.3f} % in a unit's gm over separate",
+            "instances and the model's sensitivities. integ2 is extracted and every other block is its schematic.",
+            "The commands were:", "",
+            f"- ``{modelled['command']}``", f"- ``{drawn['command']}``", "",
+            table("mismatch at tt", ["Figure", "Mean over the samples", "Sigma over the samples", "Range",
+                                     "Model's sigma"], rows), "",
+            "The trimmed edge's spread also holds the code's quantisation, which the model's sigma at a fixed",
+            "code leaves out.", ""]
+    (ROOT / "doc/mismatch.rst").write_text("\n".join(page))
+    (ROOT / "build/drift").mkdir(parents=True, exist_ok=True)
+    (ROOT / "build/drift/mismatch.json").write_text(json.dumps({"errors_pct": errors.tolist(), "edges_khz": edges.tolist(),
+                                                                "model": model}, indent=1) + "\n")
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("job", choices=["crossings", "peak"])
-    return record_peak() if parser.parse_args().job == "peak" else record_crossings()
+    parser.add_argument("job", choices=["crossings", "peak", "drift", "mismatch"])
+    job = parser.parse_args().job
+    return {"crossings": record_crossings, "peak": record_peak, "drift": record_drift, "mismatch": record_mismatch}[job]()
 
 
 if __name__ == "__main__":

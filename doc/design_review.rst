@@ -24,8 +24,9 @@ fixed-seed mismatch and mutated its measurement code.
      - Node gain of 46 dB at V2, V3 and V4 at every corner. Plain and degenerated units measured
        about 44 dB a unit, so the unit is cascoded on both sides.
      - Bench nodes prints node_gain_v2_db, node_gain_v3_db and node_gain_v4_db at every corner, held
-       by the project's own rows. The model's sweep of the edge with the measured loss is not built
-       yet (pending).
+       by the project's own rows. Bench model takes each node's measured conductance into the model and
+       prints its gain error and 120 kHz gain at every corner, and a known-answer test of the model
+       with losses of 0.04, 0.02 and 0.02 and a 20.0 kHz edge gives -37.93 dB at 120 kHz.
    * - R2
      - A wide degeneration resistor leads Gm by 0.029 rad at 20 kHz and costs stopband.
      - medium
@@ -59,8 +60,8 @@ fixed-seed mismatch and mutated its measurement code.
      - medium
      - A timeout counter ends in done with 16'hFFFF. The procedure raises an error for a count of 0
        or 16'hFFFF or an f_osc outside 10 to 26 kHz.
-     - Known-answer tests of the procedure. The counter's self-checking bench is not built yet
-       (pending).
+     - Known-answer tests of the procedure. Bench counter drives osc stuck low, stuck high, stopping
+       after 5 periods and chattering in the skip, at 1 and 20 MHz (row logic_bench).
    * - R7
      - A kick capacitor on a node at vdd couples the supply into V2.
      - low
@@ -162,5 +163,7 @@ fixed-seed mismatch and mutated its measurement code.
    * - V9
      - The counter's start is not synchronised.
      - low
-     - A two-flop synchroniser on start, not built yet.
-     - Not built yet: the counter's self-checking bench is pending.
+     - A two-flop synchroniser on start, from which every register of the measurement is cleared.
+     - Bench counter sweeps the start edge across 13 phases of each clock and checks that the count,
+       the timer and the edge count clear on the same edge (row logic_bench). The planted fault that
+       opens the window one edge early fails it.

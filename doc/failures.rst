@@ -24,6 +24,12 @@ level. In series with the input units that would have added about 150 uVrms of o
 now use nfet_01v8_lvt and pfet_01v8_lvt, which give 27 kohm at that corner and still leak under 1 pA
 when off at ff and 85 C.
 
+The standard-threshold gates are the planted fault on the model. In bench model on a copy with the
+slip (and the procedure calibrated again on that netlist), the gates in series with the input,
+termination and V4 feedback units lag at ss_cold, the self-test picks code 1, and the trimmed edge
+comes out at 23.13 kHz on the transistors and 22.93 kHz in the model, against 20.52 kHz with the
+low-threshold gates. tt and ff_hot move by under 0.1 %.
+
 Common-mode feedback into a plain diode
 ---------------------------------------
 
@@ -44,6 +50,11 @@ noise and 87 % of its flicker at 1 kHz, because with separate sinks their noise 
 sinks now sit on the centre tap of the degeneration resistor, so their noise is common mode. The same
 run gave 90.6 uVrms. The resistor now carries I0, which costs 0.13 V, and the tail still keeps 124 mV
 above saturation at ss_cold with an input 80 mV below vcm.
+
+The same slip in today's unit (cascoded, with the w 1 l 16 sinks) was run on a copy through bench
+model, with integ2 redrawn to match: 138, 133 and 141 uVrms at tt, ss_cold and ff_hot from the model,
+and 138, 133 and 141 uVrms from the transistors' trimmed response in the same runs. That is under the
+specification's 160 uVrms, so this slip cannot serve as the planted fault on the model's figures.
 
 Loss of the self-test loop
 --------------------------
@@ -151,3 +162,13 @@ no longer matched C1's and C3's. Each unit now has its own switch beside it, and
 over so that the floating node is the top plate. The extraction then adds 0.26 fF a side for each
 off unit, and about 190 fF across the pair at every code (bottom plates to the substrate, plates
 facing each other, wiring), which the fixed part of cap_c2 gives up.
+
+Planted circuit faults against the calibration's check
+------------------------------------------------------
+
+Every bench that trims fails when ladder/calibration.json was fitted on another netlist, and a planted
+circuit fault changes the netlist. signoff discards every figure of a command that exits non-zero, so a
+fault aimed at the model's figures was first caught only by that check (each row read "not measured").
+The fault on the model now calibrates its copy again before the benches run (its build step is
+``make calibrate``), as a designer must after any change to a block, so the row fails on the model's
+own figure.
