@@ -21,9 +21,9 @@ STEP_S = 0.2e-6
 # integ2 must come extracted and the calibration must match the netlist, except in runs outside
 # sign-off that take the schematic on purpose
 SCHEMATIC_RUN = False
-GROWTH_START_S = 300e-6
-GROWTH_NUDGE_S = 310e-6
-GROWTH_STOP_S = 1.8e-3
+GROWTH_START_S = 600e-6
+GROWTH_NUDGE_S = 610e-6
+GROWTH_STOP_S = 2.1e-3
 SOURCE_OHM = "10k"
 PIN_OHM = "1k"
 
@@ -282,10 +282,11 @@ def growth_run(name="growth"):
     0.2, where the loss alone would give 0. A loop that decays gives M below 1.
 
     Test mode starts from the normal-mode operating point, which always converges, while a switched
-    resistor damps V2 through a capacitor. The damping carries no DC current, so the loop settles at its
-    own test-mode equilibrium, and a 1 mV supply step, which the kick buffer passes to V2, nudges it once
-    the damping is off. An operating point taken in test mode failed under mismatch and left the loop
-    already oscillating.
+    resistor damps V2 through a capacitor. The capacitor follows V2 within 20 us, so the damping carries
+    no DC current and the loop settles at its own test-mode equilibrium, and a 1 mV supply step, which the
+    kick buffer passes to V2, nudges it once the damping is off. A 10 nF capacitor (10 ms) had held V2 near
+    zero while V3 drifted from its equilibrium, and the loop then started tens of mV from it. An
+    operating point taken in test mode failed under mismatch and left the loop already oscillating.
     """
     from ladder import measure, trim
     where = folder(name)
@@ -293,7 +294,7 @@ def growth_run(name="growth"):
             + fixture(trim.TEST_CODE, 20e-6, input_ac=False, supply_step_s=GROWTH_NUDGE_S)
             + loss_replica() + f"""* damping of the bench, off before the record starts
 sdamp xdut.xcore.v2p damp_middle damp_control 0 damper
-cdamp damp_middle xdut.xcore.v2n 10n
+cdamp damp_middle xdut.xcore.v2n 20p
 vdamp damp_control 0 pwl(0 1 {GROWTH_START_S:.9g} 1 {GROWTH_START_S + 100e-9:.9g} 0)
 .model damper sw vt=0.5 vh=0.1 ron=1meg roff=1e15
 .option vntol=1e-12 abstol=1e-16

@@ -284,7 +284,7 @@ def record_mismatch():
     corner = "tt"
     modelled = sweep("model", corner, ["--samples", "0"], "signoff/filter.toml", "build/signoff/mismatch_model", 1)
     drawn = sweep("trimmed", corner, ["--samples", str(MISMATCH_SAMPLES), "--seed", str(MISMATCH_SEED)],
-                  "signoff/filter.toml", "build/signoff/mismatch_trimmed", 6)
+                  "signoff/filter.toml", "build/signoff/mismatch_trimmed", 3)
     samples = {name: run for name, run in drawn["runs"].items() if "sample" in name and "f1db_khz" in run}
     if modelled["code"] or drawn["code"] or not samples or corner not in modelled["runs"]:
         print("mismatch: a run failed", file=sys.stderr)

@@ -172,3 +172,18 @@ fault aimed at the model's figures was first caught only by that check (each row
 The fault on the model now calibrates its copy again before the benches run (its build step is
 ``make calibrate``), as a designer must after any change to a block, so the row fails on the model's
 own figure.
+
+Growth run started away from its equilibrium
+--------------------------------------------
+
+A record of the count error over 20 further mismatch samples at tt (``make mismatch``, seed 2) found
+two samples in which the growth run gave no M, so osc_start had no value, although the self-test
+itself oscillated and counted normally. The bench's damping, 1 Mohm in series with 10 nF across V2,
+had a time constant of 10 ms. Over the 300 us of damping it held V2 near zero while V3 drifted 30 mV
+from the loop's test-mode equilibrium, so at release the loop started from tens of mV, not from the
+1 mV nudge, and the growth window held less than half a period. The capacitor is now 20 pF (20 us),
+which still damps the loop at f_osc with about 0.8 uS. After 300 us the loop then still rang at up to
+0.4 mV, comparable to the nudge, and with negres's tail held off the decay about that first sample gave
+no M, so the damping now lasts 600 us and the nudge comes at 610 us. Growth then gave M in every one of
+the 20 samples (1.60 to 1.80, ``signoff sim signoff/filter.toml growth --corner tt --samples 20 --seed 2``),
+and with the tail held off M read 0.22, 0.99 and -0.41 at tt, ss_cold and ff_hot.

@@ -1,0 +1,249 @@
+orchard-ladder datasheet
+========================
+
+orchard-ladder is a trimmable anti-alias low-pass filter for SKY130. It is a third-order Butterworth
+response with its -1 dB edge at 20 kHz, built as the fully differential Gm-C leapfrog simulation of a
+doubly terminated LC ladder. A self-test mode turns the ladder's tau, 2 tau loop into an oscillator
+whose frequency is set by the same Gm/C as the edge. The digital core counts that oscillation against
+the tester clock, and the test procedure turns the count into a 4-bit code that trims all three
+integrating capacitors.
+
+Description
+-----------
+
+Three integrators hold the ladder's states. V2 is the voltage on C1, V3 the current in L2 and V4 the
+output, the voltage on C3. Every integrator input is the same transconductor unit (Gm about
+630 nA/V), a degenerated nfet_01v8_lvt pair with telescopic cascodes, so every ratio of the response
+rests on matching. The input transconductor is two units in parallel, which restores the ladder's
+-6 dB.
+
+::
+
+    C1 dV2/dt = Gm (2 Vin - V2 - V3)
+    C2 dV3/dt = Gm (V2 - V4)
+    C3 dV4/dt = Gm (V3 - V4)
+
+::
+
+                 +--------+     +--------+     +--------+
+     inp/inn --->| integ1 |---->| integ2 |---->| integ3 |---> outp/outn
+      (2 Gm)     |  V2    | V2  |  V3    | V3  |  V4    |
+                 |  C1    |<----|  C2    |<----|  C3    |
+                 +--------+ V3  +--------+ V4  +--------+
+                     ^                 |
+       test mode:    |                 +--> comparator ---> osc_out
+       negres and a 4/Gm loss on V2, kick from test_en's buffer
+
+      bias (constant gm, vcm)   trim t3..t0 (all three arrays)   test_en
+
+Each integrator has its own common-mode feedback, built from two differential pairs, and a 4-bit
+binary capacitor array of cap_mim_m3_1 switched to vss by nfet switches. A beta-multiplier
+constant-gm reference with start-up sets the units' current, so Gm tracks the res_high_po
+degeneration, and it also provides the common-mode reference vcm (about 1.05 V). The trim code on
+t3..t0 sets C1, C2 and C3 together.
+
+In test mode (test_en high) transmission gates move the input units, integ1's termination and
+integ2's V4 feedback unit onto vcm. A 4/Gm loss of res_high_po and a cross-coupled pair (negres) are
+switched across V2, so the loop sustains an oscillation near 16 kHz at code 8. The rising edge of
+test_en kicks V2 through a 0.1 pF capacitor driven from a buffer, and the hysteretic comparator squares
+V3 onto osc_out. In normal mode the buffer holds the kick capacitor at vss and the comparator is off
+with osc_out low.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Direction
+     - Function
+   * - inp, inn
+     - input
+     - differential input, common mode at vcm, driven from 10 kohm
+   * - outp, outn
+     - output
+     - differential output, 2 pF a side
+   * - vcm
+     - output
+     - common-mode reference for the driving stage, which must only sense it
+   * - t3, t2, t1, t0
+     - input
+     - trim code, full-swing logic, t3 the most significant bit
+   * - test_en
+     - input
+     - self-test enable, full-swing logic, active high
+   * - osc_out
+     - output
+     - squared V3 in self-test, low otherwise
+   * - vdd, vss
+     - supply
+     - analog supply and ground
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply vdd
+     - 1.62
+     - 1.80
+     - 1.98
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - Source resistance, each input
+     -
+     - 10
+     -
+     - kohm
+   * - Load, each output to vss
+     -
+     - 2
+     -
+     - pF
+   * - Input common mode
+     -
+     - vcm
+     -
+     -
+   * - Tester clock during self-test
+     - 1
+     -
+     - 20
+     - MHz
+
+Electrical characteristics
+--------------------------
+
+The characteristics are taken after trim, with the code found by the test procedure at each corner's
+own supply and temperature. The corners are tt (27 C, 1.80 V), ss_cold (ss, -40 C, 1.62 V, res and
+cap high) and ff_hot (ff, 85 C, 1.98 V, res and cap low). Mismatch rows add five fixed-seed samples at
+each corner, and supply rejection takes ten fixed-seed samples at tt. Noise is an estimate from
+``.noise``. Every block is simulated as transistors, with integ2 extracted from its layout and the
+other blocks from their schematics with estimated wire loads.
+
+.. include:: characteristics.rst
+
+The figures at the crossings of process, temperature, supply and passives are recorded in
+doc/crossings.rst, and the peak states with the devices' saturation margins in doc/peak.rst.
+
+.. figure:: response.png
+
+   Trimmed magnitude response at the three corners with the mask (transistors, integ2 extracted,
+   the run named under Electrical characteristics).
+
+.. figure:: noise.png
+
+   Differential output noise density at the three corners, from ``.noise`` (same run). The shaded band
+   is the 100 Hz to 100 kHz integration range.
+
+Test procedure
+--------------
+
+The self-test runs once at wafer or final test, at the die's own supply and temperature. The digital
+core's counter (doc/counter.rst) measures the oscillation, and the tester computes the code.
+
+1. Apply the supply and wait for the bias to settle (100 us after the supply ramp ends). Set
+   t3..t0 to the test code 8 and hold test_en low.
+2. Release the counter's rst_n and run its clock from the tester (clk, 1 to 20 MHz).
+3. Raise test_en. The counter's start follows test_en through a two-flop synchroniser. The
+   oscillation is established within 0.4 ms at every corner and mismatch sample of the run named
+   above.
+4. The counter skips the first 8 rising edges of osc_out and counts tester-clock cycles over the
+   next 16 periods. It then raises done with the count. Hold test_en high until done. With the
+   slowest accepted oscillation (10 kHz) this takes 2.8 ms at most.
+5. Lower test_en, read the count and compute the code as below, then drive the code on t3..t0 (from
+   the core's trim register) for normal operation.
+
+The code follows from the count by
+
+::
+
+    f_osc     = 16 f_clk / count
+    f_pred(k) = K f_osc C(8) / C(k)
+    code      = the k of 0 to 15 whose f_pred(k) is nearest 20 kHz
+
+where C(k) is the differential capacitance of the C1 array at code k, read from its netlist, plus a
+fixed node capacitance of 68 fF, and K = 1.14174. K and the fixed capacitance are fitted by
+``make calibrate`` on the netlist that the acceptance benches simulate, and they must be fitted again
+whenever a block or integ2's layout changes. The procedure is ladder/trim.py
+(``python3 -m ladder.trim COUNT --clock HZ``).
+
+The procedure returns no code and raises an error in three cases:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Condition
+     - Meaning
+     - Tester action
+   * - count of 0
+     - the counter saw no oscillation edge
+     - reject the die
+   * - count of 16'hFFFF
+     - the counter's timeout (65,535 clock cycles) ended the measurement before 24 edges
+     - reject the die
+   * - f_osc outside 10 to 26 kHz
+     - the oscillation is outside the range that the trim can correct
+     - reject the die
+
+At a 1 MHz tester clock the typical count is 1007 (f_osc 15.89 kHz), which picks code 6. The count
+error, the difference between the edge that the count predicts and the trimmed edge, is listed under
+Electrical characteristics. At a 20 MHz clock the count is twenty times larger and the timeout
+(3.3 ms) still exceeds the slowest accepted measurement.
+
+.. figure:: selftest.png
+
+   Self-test at tt and code 8: V3 (differential) and osc_out from test_en's rising edge at 60 us until
+   done (transistors, integ2 extracted, the run named under Electrical characteristics).
+
+Trim table
+----------
+
+.. include:: trim_table.rst
+
+Temperature drift
+-----------------
+
+The code is set once at 27 C. The edge then follows the res_high_po degeneration over temperature,
+because the constant-gm bias makes Gm track 1/R while the MIM capacitors barely move.
+
+.. include:: drift.rst
+
+.. figure:: drift.png
+
+   Edge drift from a single 27 C trim at each process corner: the model's curve and the transistors'
+   spot checks at -40 and 85 C.
+
+Layout, area and supply current
+-------------------------------
+
+integ2 is drawn (layout/integ2.py) and extracted. Its cell is 156.9 by 268.1 um (42,077 um2) and
+passes DRC and LVS in ``signoff run signoff/integ2.toml``. integ1, integ3, the bias, negres, the
+comparator, the gates and the test-mode loss are not drawn yet, so the filter's area is not known
+from a layout. The counter is placed and routed by the OpenROAD flow on sky130_fd_sc_hd
+(doc/counter.rst).
+
+.. figure:: integ2_layout.png
+
+   integ2 as drawn.
+
+.. figure:: counter_layout.png
+
+   osc_counter as routed on sky130_fd_sc_hd.
+
+The supply current with the test mode off is listed under Electrical characteristics (typical only).
+In test mode negres and the comparator add their own current, which the self-test benches do not
+report.

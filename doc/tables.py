@@ -1,0 +1,148 @@
+"""Writes the datasheet's generated tables (doc/characteristics.rst and doc/trim_table.rst) from the
+last `signoff run signoff/filter.toml` and `signoff run signoff/integ2.toml` in build/signoff, and from
+the procedure's calibration. Run it with `make tables` after `make check`."""
+
+import csv
+import datetime
+import json
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from ladder import trim  # noqa: E402
+
+FILTER = ROOT / "build/signoff/filter"
+INTEG2 = ROOT / "build/signoff/integ2"
+TRANSISTORS = "transistors, integ2 extracted"
+
+# parameter, rows of the run pooled into it, unit, digits, source
+CHARACTERISTICS = [
+    ("Trimmed -1 dB frequency", ["edge", "edge_mismatch"], "kHz", 4, TRANSISTORS),
+    ("Least gain, DC to 18 kHz", ["passband_min"], "dB", 3, TRANSISTORS),
+    ("Greatest gain, DC to 18 kHz", ["passband_max"], "dB", 3, TRANSISTORS),
+    ("Gain at 120 kHz", ["stopband"], "dB", 3, TRANSISTORS),
+    ("Output noise, 100 Hz to 100 kHz (from .noise)", ["noise"], "uVrms", 3, TRANSISTORS),
+    ("HD3, 2 kHz, 200 mVpp differential", ["hd3"], "dBc", 3, TRANSISTORS),
+    ("Supply rejection at 1 kHz", ["psrr_1k"], "dB", 3, TRANSISTORS),
+    ("Supply rejection at 100 kHz", ["psrr_100k"], "dB", 3, TRANSISTORS),
+    ("Supply current, test mode off", ["supply_current"], "uA", 3, TRANSISTORS),
+    ("Bias and common mode ready after a 100 us ramp", ["startup"], "us", 3, TRANSISTORS),
+    ("Common-mode loop phase margin", ["cmfb_margin"], "deg", 3, TRANSISTORS),
+    ("Node gain at V2", ["node_gain_v2"], "dB", 3, TRANSISTORS),
+    ("Node gain at V3", ["node_gain_v3"], "dB", 3, TRANSISTORS),
+    ("Node gain at V4", ["node_gain_v4"], "dB", 3, TRANSISTORS),
+    ("Self-test start after test_en", ["osc_start", "osc_start_mismatch"], "ms", 3, TRANSISTORS),
+    ("Count-predicted against trimmed edge", ["count_error", "count_error_mismatch"], "%", 3, TRANSISTORS),
+    ("Self-test negative-conductance ratio M", ["selftest_m", "selftest_m_mismatch"], "", 3, TRANSISTORS),
+    ("Count moved by the input during self-test", ["selftest_input"], "%", 3, TRANSISTORS),
+    ("Model -1 dB frequency", ["model_edge"], "kHz", 4, "model, from block simulations"),
+    ("Model against transistors, -1 dB frequency", ["model_agreement"], "%", 3, "model and transistors"),
+    ("Model output noise", ["model_noise"], "uVrms", 3, "model, from block simulations"),
+]
+
+COUNTER = [
+    ("Counter bench failures", "logic_bench", "", "RTL in Icarus"),
+    ("Counter outputs unknown after reset", "logic_reset", "", "RTL and gates in Icarus"),
+    ("Counter routing and DRC violations", "route_violations", "", "routed counter"),
+    ("Counter setup slack, slow corner, 5 % derate", "setup_slack", "ns", "routed counter"),
+    ("Counter hold slack, fast corner, 5 % derate", "hold_slack", "ns", "routed counter"),
+]
+
+
+def values(folder):
+    path = folder / "spec/values.csv"
+    if not path.exists():
+        raise SystemExit(f"{path} is missing: run make check first")
+    rows = {}
+    with path.open() as handle:
+        for row in csv.DictReader(handle):
+            try:
+                rows.setdefault(row["row"], []).append((row["where"], float(row["value"])))
+            except ValueError:
+                continue
+    return rows
+
+
+def run_name(folder):
+    report = json.loads((folder / "report.json").read_text())
+    stamp = datetime.datetime.fromtimestamp((folder / "report.json").stat().st_mtime, datetime.timezone.utc)
+    return f"signoff {report['version']}, {report['name']}, verdict {report['verdict']}, {stamp:%Y-%m-%d %H:%M} UTC"
+
+
+def table(title, columns, rows, widths=None):
+    text = [f".. list-table:: {title}", "   :header-rows: 1"]
+    if widths:
+        text.append(f"   :widths: {' '.join(str(width) for width in widths)}")
+    text.append("")
+    for row in [columns] + rows:
+        text.append(f"   * - {row[0]}")
+        text += [f"     - {cell}" for cell in row[1:]]
+    return "\n".join(text) + "\n"
+
+
+def number(value, digits):
+    return f"{value:.{digits}g}"
+
+
+def characteristics():
+    found = values(FILTER)
+    rows = []
+    for label, names, unit, digits, source in CHARACTERISTICS:
+        pooled = [(where, value) for name in names for where, value in found.get(name, [])]
+        if not pooled:
+            rows.append([label, "", "not in this run", "", unit, "", source])
+            continue
+        typical = [value for where, value in pooled if where == "tt"]
+        samples = sum(" sample " in where for where, _ in pooled)
+        corners = sorted({where.split(" sample ")[0] for where, _ in pooled})
+        over = ", ".join(corners) + (f"; {samples} mismatch samples" if samples else "")
+        rows.append([label, number(min(value for _, value in pooled), digits),
+                     number(typical[0], digits) if typical else "", number(max(value for _, value in pooled), digits),
+                     unit, over, source])
+    for label, name, unit, source in COUNTER:
+        found_values = found.get(name, [])
+        rows.append([label, "", number(found_values[0][1], 4) if found_values else "not in this run", "", unit,
+                     "one run", source])
+    integ2 = values(INTEG2).get("integ2_phase", [])
+    if integ2:
+        rows.append(["integ2 phase at 20 kHz from -90 deg", number(min(v for _, v in integ2), 3),
+                     number(next((v for w, v in integ2 if w == "tt"), float("nan")), 3),
+                     number(max(v for _, v in integ2), 3), "deg", ", ".join(w for w, _ in integ2), "extracted integ2"])
+    page = ["..", "   generated by doc/tables.py from the run named below; edit the generator, not this file", "",
+            f"The figures below come from one run of each configuration: {run_name(FILTER)}; and "
+            f"{run_name(INTEG2)}. Typical is the tt corner without mismatch, and minimum and maximum are taken "
+            "over every corner and fixed-seed mismatch sample that the row lists.", "",
+            table("Electrical characteristics", ["Parameter", "Min", "Typ", "Max", "Unit", "Over", "Source"], rows,
+                  [30, 8, 8, 8, 6, 22, 18])]
+    (ROOT / "doc/characteristics.rst").write_text("\n".join(page))
+
+
+def trim_table():
+    found = trim.calibration()
+    arrays = [trim.array_capacitance(ROOT / f"spice/cap_c{node}.spice", code) for node in (1, 2, 3) for code in range(16)]
+    capacitances = [trim.capacitance(code, 1, found["parasitic_farad"]) for code in range(16)]
+    edges = trim.predicted_edges(found["f_osc_hz"], found["k"], capacitances)
+    simulated = {int(code): edge for code, edge in found["edges_hz"].items()}
+    rows = []
+    for code in range(16):
+        rows.append([str(code), f"{arrays[code] * 1e12:.4f}", f"{arrays[16 + code] * 1e12:.4f}",
+                     f"{arrays[32 + code] * 1e12:.4f}", f"{edges[code] / 1e3:.3f}",
+                     f"{simulated[code] / 1e3:.3f}" if code in simulated else ""])
+    page = ["..", "   generated by doc/tables.py from the netlisted arrays and ladder/calibration.json; edit the "
+            "generator, not this file", "",
+            f"The arrays' capacitances are read from their netlists by the procedure's own code law, without the "
+            f"node parasitics. The predicted edge is the procedure's K f_osc C(8) / C(k) at the calibration's "
+            f"typical count of {found['count']} ({found['f_osc_hz'] / 1e3:.4f} kHz at a 1 MHz tester clock), "
+            f"with K = {found['k']} and a fixed node capacitance of {found['parasitic_farad'] * 1e15:.0f} fF. The "
+            f"simulated edges are those of the calibration run ({found['generator']}; "
+            f"{found['corner']}; transistors, integ2 extracted).", "",
+            table("Trim codes at typical", ["Code", "C1 array (pF)", "C2 array (pF)", "C3 array (pF)",
+                                            "Predicted edge (kHz)", "Simulated edge (kHz)"], rows)]
+    (ROOT / "doc/trim_table.rst").write_text("\n".join(page))
+
+
+if __name__ == "__main__":
+    characteristics()
+    trim_table()
