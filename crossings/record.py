@@ -309,8 +309,12 @@ def record_mismatch():
             f"- ``{modelled['command']}``", f"- ``{drawn['command']}``", "",
             table("mismatch at tt", ["Figure", "Mean over the samples", "Sigma over the samples", "Range",
                                      "Model's sigma"], rows), "",
-            "The trimmed edge's spread also holds the code's quantisation, which the model's sigma at a fixed",
-            "code leaves out.", ""]
+            ("Every sample picked the same code, so the trimmed edge's spread is taken at a fixed code, as the"
+             if len(codes) == 1 else
+             "The samples picked different codes, so the trimmed edge's spread also holds the code's steps, which the"),
+            "model's is. The model carries only the spread of the units' gm, and where the transistors' spread",
+            "exceeds the model's, the rest comes from mismatch that the model leaves out, which this record does",
+            "not identify.", ""]
     (ROOT / "doc/mismatch.rst").write_text("\n".join(page))
     (ROOT / "build/drift").mkdir(parents=True, exist_ok=True)
     (ROOT / "build/drift/mismatch.json").write_text(json.dumps({"errors_pct": errors.tolist(), "edges_khz": edges.tolist(),

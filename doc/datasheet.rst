@@ -156,7 +156,8 @@ core's counter (doc/counter.rst) measures the oscillation, and the tester comput
 
 1. Apply the supply and wait for the bias to settle (100 us after the supply ramp ends). Set
    t3..t0 to the test code 8 and hold test_en low.
-2. Release the counter's rst_n and run its clock from the tester (clk, 1 to 20 MHz).
+2. Run the counter's clock from the tester (clk, 1 to 20 MHz) and release its rst_n on that clock.
+   The counter has no reset synchroniser, and the flow times the release as an input of clk.
 3. Raise test_en. The counter's start follows test_en through a two-flop synchroniser. The
    oscillation is established within 0.4 ms at every corner and mismatch sample of the run named
    above.
@@ -233,8 +234,9 @@ Layout, area and supply current
 integ2 is drawn (layout/integ2.py) and extracted. Its cell is 156.9 by 268.1 um (42,077 um2) and
 passes DRC and LVS in ``signoff run signoff/integ2.toml``. integ1, integ3, the bias, negres, the
 comparator, the gates and the test-mode loss are not drawn yet, so the filter's area is not known
-from a layout. The counter is placed and routed by the OpenROAD flow on sky130_fd_sc_hd
-(doc/counter.rst).
+from a layout. The counter is placed and routed by the stock OpenROAD flow on sky130_fd_sc_hd
+(``make flow``): 324 cells, 43 of them flip-flops, on a die of 75.84 by 75.84 um, with its timing and
+violations listed under Electrical characteristics (doc/counter.rst has the detail).
 
 .. figure:: integ2_layout.png
 

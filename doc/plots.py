@@ -19,6 +19,7 @@ from ladder import measure, spice  # noqa: E402
 RUN = ROOT / "build/signoff/filter/spec/trimmed"
 DRIFT = ROOT / "build/drift/drift.json"
 CORNERS = {"tt": "tt, 27 C, 1.80 V", "ss_cold": "ss, -40 C, 1.62 V", "ff_hot": "ff, 85 C, 1.98 V"}
+PROCESSES = {"tt": "tt, 1.80 V", "ss_cold": "ss, 1.62 V, passives high", "ff_hot": "ff, 1.98 V, passives low"}
 SIZE = (6.4, 3.6)
 DPI = 90
 
@@ -102,7 +103,7 @@ def drift():
     record = json.loads(DRIFT.read_text())
     fig, axes = figure()
     for process, curve in record["model"].items():
-        axes.plot(curve["celsius"], curve["drift_pct"], marker=".", label=f"{process}, model")
+        axes.plot(curve["celsius"], curve["drift_pct"], marker=".", label=f"{PROCESSES[process]}, model")
     for process, points in record["transistors"].items():
         axes.plot(points["celsius"], points["drift_pct"], "kx", markersize=8)
     axes.plot([], [], "kx", label="transistors")

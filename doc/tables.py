@@ -68,7 +68,8 @@ def values(folder):
 def run_name(folder):
     report = json.loads((folder / "report.json").read_text())
     stamp = datetime.datetime.fromtimestamp((folder / "report.json").stat().st_mtime, datetime.timezone.utc)
-    return f"signoff {report['version']}, {report['name']}, verdict {report['verdict']}, {stamp:%Y-%m-%d %H:%M} UTC"
+    return (f"``signoff run signoff/{report['name']}.toml`` (signoff {report['version']}) in ``make check``, "
+            f"verdict {report['verdict']}, finished {stamp:%Y-%m-%d %H:%M} UTC")
 
 
 def table(title, columns, rows, widths=None):

@@ -28,23 +28,26 @@ three integrating capacitors.
 ## Results
 
 The figures below are from one `signoff run signoff/filter.toml` (signoff 1.6c, 2026-12-24), as
-`make check` runs it in CI. Every bench simulated integ2 as extracted from its layout, with every other
-block as transistors from its schematic (integ1, integ3 and the top level with estimated wire loads).
-Each corner (tt, ss_cold, ff_hot) and each of its five fixed-seed mismatch samples is taken after its
-own self-test trim, and supply rejection over ten fixed-seed mismatch samples at typical. The
-project's own rows follow the specification's, and rows whose part is not built yet stand in
-`signoff/pending`.
+`make check` ran it in CI on a clean clone, which ended in SIGNOFF PASS for both configurations. Every
+analog bench simulated integ2 as extracted from its layout, with every other block as transistors from
+its schematic (integ1, integ3 and the top level with estimated wire loads), although signoff's table
+labels these rows "on the schematic". Each corner (tt, ss_cold, ff_hot) and each of
+its five fixed-seed mismatch samples is taken after its own self-test trim, and supply rejection over
+ten fixed-seed mismatch samples at typical. The model rows compare the model, fed from block
+simulations at the same corner, with the transistors' trimmed response. The counter's rows come from
+its Icarus benches and the routed layout of the stock OpenROAD flow. The project's own rows follow the
+specification's. signoff/pending is empty.
 
 | Row | Limit | Worst | Where | Range |
 |---|---|---|---|---|
 | least gain from DC to 18 kHz | at least -1 dB | -0.57097 | tt | -0.57097 to -0.47859 |
 | greatest gain from DC to 18 kHz | at most 0.5 dB | -0.0075194 | ss_cold | -0.0094131 to -0.0075194 |
 | gain at 120 kHz | at most -38 dB | -40.363 | ss_cold | -41.294 to -40.363 |
-| trimmed -1 dB frequency at typical | at least 19.4, at most 20.6 kHz | 19.914 | tt | 19.914 to 19.914 |
+| trimmed -1 dB frequency at typical | at least 19.4, at most 20.6 kHz | 19.914 | tt | 19.914 |
 | trimmed -1 dB frequency | at least 19, at most 21 kHz | 20.52 | ss_cold | 19.914 to 20.52 |
 | differential output noise from 100 Hz to 100 kHz, estimated from .noise | at most 160 uVrms | 93.247 | ff_hot | 86.647 to 93.247 |
 | differential output noise, stretch | at most 120 uVrms | 93.247 | ff_hot | 86.647 to 93.247 |
-| HD3 at 2 kHz, 200 mVpp differential input | at most -36 dBc | -65.18 | tt | -65.18 to -65.18 |
+| HD3 at 2 kHz, 200 mVpp differential input | at most -36 dBc | -65.18 | tt | -65.18 |
 | supply ripple to differential output at 1 kHz | at least 40 dB | 72.752 | tt sample 9 | 72.752 to 97.74 |
 | supply ripple to differential output at 100 kHz | at least 40 dB | 64.077 | tt sample 8 | 64.077 to 80.839 |
 | supply ripple at 100 kHz, stretch | at least 50 dB | 64.077 | tt sample 8 | 64.077 to 80.839 |
@@ -53,17 +56,17 @@ project's own rows follow the specification's, and rows whose part is not built 
 | test-mode oscillation start after enable, every mismatch sample | at most 2 ms | 0.37134 | ss_cold sample 3 | 0.27055 to 0.37134 |
 | count-predicted against simulated trimmed -1 dB frequency, every mismatch sample | at most 3 % | 1.2452 | ss_cold sample 3 | 0.0025888 to 1.2452 |
 | trimmed -1 dB frequency, every mismatch sample | at least 19, at most 21 kHz | 20.667 | ss_cold sample 1 | 19.776 to 20.667 |
-| supply current, test mode off | at most 20 uA | 7.4795 | tt | 7.4795 to 7.4795 |
+| supply current, test mode off | at most 20 uA | 7.4795 | tt | 7.4795 |
 | phase margin of each integrator's common-mode loop | at least 60 deg | 86.868 | ff_hot | 86.868 to 96.067 |
 | bias and output common mode settled after a 100 us supply ramp | at most 100 us | 46.3 | ss_cold | 0.06 to 46.3 |
-| model against transistors, trimmed -1 dB frequency | at most 3 % | not built yet | | |
-| failures of the counter's self-checking bench | at most 0 | not built yet | | |
-| outputs unknown after reset in Icarus | at most 0 | not built yet | | |
-| routing violations of the counter's layout | at most 0 | not built yet | | |
-| setup slack at the slow corner with 5 % derate | at least 0 ns | not built yet | | |
-| hold slack at the fast corner with 5 % derate | at least 0 ns | not built yet | | |
-| negative-conductance ratio M of the self-test loop, from its growth | at least 1.5 | 1.7013 | tt | 1.7013 to 1.8296 |
-| negative-conductance ratio M of the self-test loop, from its growth, every mismatch sample | at least 1.5 | 1.6254 | ff_hot sample 4 | 1.6254 to 1.9226 |
+| model against transistors, trimmed -1 dB frequency | at most 3 % | 0.015591 | tt | 0.013384 to 0.015591 |
+| failures of the counter's self-checking bench | at most 0 | 0 | tt | 0 |
+| outputs unknown after reset in Icarus | at most 0 | 0 | tt | 0 |
+| routing violations of the counter's layout | at most 0 | 0 | tt | 0 |
+| setup slack at the slow corner with 5 % derate | at least 0 ns | 4.388 | tt | 4.388 |
+| hold slack at the fast corner with 5 % derate | at least 0 ns | 0.1522 | tt | 0.1522 |
+| negative-conductance ratio M of the self-test loop, from its growth | at least 1.5 | 1.695 | ff_hot | 1.695 to 1.8239 |
+| negative-conductance ratio M of the self-test loop, from its growth, every mismatch sample | at least 1.5 | 1.6233 | ff_hot sample 3 | 1.6233 to 1.8498 |
 | count moved by 60 mV DC and 10 mV at 16 kHz on the input during the self-test | at most 1 % | 0.082169 | ss_cold | 0 to 0.082169 |
 | Gm over the summed output conductance at V2 | at least 46 dB | 60.724 | ff_hot | 60.724 to 60.85 |
 | Gm over the summed output conductance at V3 | at least 46 dB | 63.657 | ff_hot | 63.657 to 64.37 |
@@ -72,11 +75,14 @@ project's own rows follow the specification's, and rows whose part is not built 
 | peak of V2 over the input, code 8 | no limit | 1.5695 | tt | 1.5624 to 1.5763 |
 | peak of V3 over the input, code 8 | no limit | 1.1599 | tt | 1.1512 to 1.1703 |
 | peak of V4 over the input, code 8 | no limit | 0.99909 | tt | 0.99865 to 0.99914 |
+| differential output noise from 100 Hz to 100 kHz, from the model | at most 160 uVrms | 93.167 | ff_hot | 86.247 to 93.167 |
+| trimmed -1 dB frequency, from the model | at least 19, at most 21 kHz | 20.523 | ss_cold | 19.917 to 20.523 |
 
 In that run the self-test counted 1007 tester-clock cycles at tt, 1217 at ss_cold and 808 at
 ff_hot, and the procedure picked codes 6, 2 and 11. Over the five mismatch samples at each corner the
 count error (predicted less simulated edge) had a mean of -0.28 %, -0.96 % and +0.09 % and a sigma of
-0.21 %, 0.32 % and 0.22 %. The coupling from the test_en pin to the output at 25 kHz in normal mode
+0.21 %, 0.32 % and 0.22 %; over 20 further samples at tt (`make mismatch`, doc/mismatch.rst) the sigma
+was 0.42 %, as the model predicts (0.42 %). The coupling from the test_en pin to the output at 25 kHz in normal mode
 was -106 to -110 dB, and the least gain margin of the common-mode loops 18.8 dB. The same day's
 `signoff run signoff/integ2.toml` gave integ2's phase at 20 kHz within 0.017 to 0.037 deg of -90 deg
 on its extraction, with 1468 fF of wiring.
@@ -86,7 +92,12 @@ of process, temperature, supply and passives (doc/crossings.rst, extracted integ
 there: the trimmed edge was 20.21 to 20.62 kHz at codes 0 to 14, the count error at most 0.35 %, M
 1.53 to 2.09 and the noise at most 112 uVrms. `make peak` (doc/peak.rst, schematic) drove 25.8 kHz,
 200 mVpp at ss_cold. V2 peaked at 1.55 times the input, its lower side at 0.932 V, and every
-transconductor and cmfb device kept at least 54 mV of vds above vdsat.
+transconductor and cmfb device kept at least 54 mV of vds above vdsat. `make drift` (doc/drift.rst)
+trimmed each process corner at 27 C and found the edge 2.6 to 2.7 % higher at -40 C and 3.1 to 3.3 %
+lower at 85 C, on the model and on the transistors alike (within 0.02 %).
+
+The datasheet, with the test procedure, the trim table and the curves, is doc/datasheet.rst. The
+model is described in doc/model.rst and the counter in doc/counter.rst.
 
 ## Pins
 
@@ -123,7 +134,7 @@ curves from the last of these runs (it needs matplotlib). The datasheet is doc/d
 
 `make check` is the test command that CI runs (`.ci/run`). It needs `signoff`, the sign-off command
 of this machine, which judges every row of the specification from the project's benches. Its last
-line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
+line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` would mean that everything
 that failed stands in `signoff/pending` with its reason.
 
 ## Layout
