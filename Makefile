@@ -42,10 +42,11 @@ drift: gmid counter layout
 mismatch: gmid counter layout
 	$(PYTHON) crossings/record.py mismatch
 
-# the datasheet's generated tables and curves, from the last make check, make drift and make mismatch
+# the datasheet's generated tables, curves and integ2's picture, from the last make check, make drift and make mismatch
 datasheet:
 	$(PYTHON) doc/tables.py
 	$(PYTHON) doc/plots.py
+	$${PYTHON_EXE:-python3} doc/layout_picture.py integ2
 
 # integ2 as drawn, rebuilt every time from the netlists' sizes
 layout:
@@ -54,7 +55,7 @@ layout:
 # the counter through the stock OpenROAD flow in build/flow, then its generated picture in doc/
 flow:
 	NUM_CORES=$(JOBS) flow/run.sh
-	$${PYTHON_EXE:-python3} doc/counter_layout.py
+	$${PYTHON_EXE:-python3} doc/layout_picture.py counter
 
 # the counter's self-checking bench and reset test, built from source in the run folder
 tb:

@@ -12,14 +12,13 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from benches import common
-from ladder import measure, spice, trim
+from ladder import spice, trim
 
 CODES = (0, 4, 8, 12, 15)
 
 
 def edge_at(code):
-    run = common.response(code, f"calibrate_{code}")
-    return measure.edge(run["frequency"], 20 * np.log10(np.abs(run["response"])))
+    return common.trimmed_edge(code, f"calibrate_{code}")
 
 
 def fit(f_osc, edges):

@@ -236,8 +236,8 @@ wrdata response.txt v(outp)-v(outn)
 .end
 """)
     text = spice.run(deck, where, "response")
-    frequency, real, imaginary = _complex_table(where / "response.txt")
-    found = {"frequency": frequency, "response": real + 1j * imaginary}
+    frequency, response = spice.read_complex_table(where / "response.txt")
+    found = {"frequency": frequency, "response": response}
     if not supply_ripple:
         noise_frequency, density = spice.read_table(where / "noise.txt", 1)
         found |= {"noise_frequency": np.array(noise_frequency), "noise": np.array(density),
@@ -245,13 +245,27 @@ wrdata response.txt v(outp)-v(outn)
     return found
 
 
-def _complex_table(path):
-    """wrdata of one complex vector: frequency, real and imaginary part a row."""
-    rows = [line.split() for line in Path(path).read_text().split("\n") if line.strip()]
-    if not rows or any(len(row) != 3 for row in rows):
-        raise spice.SimulationError(f"{path}: expected frequency, real and imaginary parts")
-    table = np.array(rows, dtype=float)
-    return table[:, 0], table[:, 1], table[:, 2]
+def trimmed_edge(code, name):
+    """The -1 dB frequency of the filter trimmed to a code, test mode off."""
+    from ladder import measure
+    run = response(code, name)
+    return measure.edge(run["frequency"], 20 * np.log10(np.abs(run["response"])))
+
+
+def edited_header(path, edits):
+    """A copy of signoff's header for this corner and sample at path, with each (pattern, line) edit made
+    on exactly one line."""
+    original = Path(spice.signoff_header().split('"')[1])
+    text = original.read_text()
+    for pattern, line in edits:
+        text, count = re.subn(pattern, line, text, flags=re.M | re.I)
+        if count != 1:
+            raise spice.SimulationError(f"{original}: {pattern!r} matches {count} lines, not one")
+    path = Path(path)
+    if path.resolve() == original.resolve():
+        raise spice.SimulationError(f"{path}: an edited header must not replace signoff's own")
+    path.write_text(text)
+    return path
 
 
 def loss_replica():

@@ -2,32 +2,19 @@
 corner's own temperature with the same code."""
 
 import os
-import re
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from benches import common
-from ladder import measure, spice
+from ladder import spice
 
 TRIM_CELSIUS = 27.0
 
 
 def header_at(celsius):
-    """A copy of signoff's header for this corner with only its temperature changed."""
-    original = Path(os.environ["SIGNOFF_HEADER"])
-    text, replaced = re.subn(r"^\.temp\s+\S+\s*$", f".temp {celsius:g}", original.read_text(), flags=re.M)
-    if replaced != 1:
-        raise spice.SimulationError(f"{original}: expected one .temp line, found {replaced}")
-    copy = common.folder("trim_header") / "header.spice"
-    copy.write_text(text)
-    return str(copy)
-
-
-def edge_at(code, name):
-    run = common.response(code, name)
-    return measure.edge(run["frequency"], 20 * np.log10(np.abs(run["response"])))
+    """signoff's header for this corner with only its temperature changed."""
+    return str(common.edited_header(common.folder("trim_header") / "trim_header.spice", [(r"^\.temp\s+\S+\s*$", f".temp {celsius:g}")]))
 
 
 def main():
@@ -42,9 +29,9 @@ def main():
     try:
         os.environ["SIGNOFF_HEADER"] = header_at(TRIM_CELSIUS)
         found = common.trimmed_code("trim_test_mode")
-        trimmed = edge_at(found["code"], "trim_response")
+        trimmed = common.trimmed_edge(found["code"], "trim_response")
         os.environ["SIGNOFF_HEADER"] = corner_header
-        edge = edge_at(found["code"], "corner_response")
+        edge = common.trimmed_edge(found["code"], "corner_response")
     except (spice.SimulationError, ValueError) as error:
         print(f"drift: {error}", file=sys.stderr)
         return 1

@@ -21,11 +21,6 @@ STOPBAND_HZ = 120e3
 NOISE_FIT_HZ = (100.0, 200e3)
 
 
-def _complex(path):
-    frequency, real, imaginary = common._complex_table(path)
-    return frequency, real + 1j * imaginary
-
-
 def _phase_deg(frequency, gm, at_hz=model.PHASE_HZ):
     """Excess phase at at_hz, against the sign that gm has at the lowest frequency."""
     return float(np.interp(at_hz, frequency, np.degrees(np.angle(gm * np.sign(gm[0].real)))))
@@ -64,7 +59,7 @@ def node_blocks(code, units):
         spice.run(deck, where, "node")
         for name, _, _ in paths:
             unit = next(unit for unit in units if unit["name"] == name)
-            frequency, path = _complex(where / f"path_{name}.txt")
+            frequency, path = spice.read_complex_table(where / f"path_{name}.txt")
             noise_frequency, noise = _noise(where / f"path_noise_{name}.txt")
             unit |= {"path_frequency_hz": frequency.tolist(), "path_real": path.real.tolist(),
                      "path_imaginary": path.imag.tolist(), "path_noise_frequency_hz": noise_frequency.tolist(),
@@ -72,7 +67,7 @@ def node_blocks(code, units):
         if state == model_decks.INPUT:
             continue
 
-        frequency, admittance = _complex(where / "admittance.txt")
+        frequency, admittance = spice.read_complex_table(where / "admittance.txt")
         noise_frequency, noise = _noise(where / "noise.txt")
         nodes.append({"name": state, "frequency_hz": frequency.tolist(),
                       "conductance_s": admittance.real.tolist(),
@@ -82,7 +77,7 @@ def node_blocks(code, units):
         if sorted(unit["port"] for unit in driving) != sorted(ports):
             raise spice.SimulationError(f"the deck of {state} drives {ports}, not the units' pairs")
         for unit in driving:
-            frequency, current = _complex(where / f"gm_{unit['port']}.txt")
+            frequency, current = spice.read_complex_table(where / f"gm_{unit['port']}.txt")
             if np.sign(current[0].real) != unit["crossed"]:
                 raise spice.SimulationError(f"{unit['name']} reads {'plus' if unit['crossed'] < 0 else 'minus'} "
                                             "in its deck, against its netlist")
@@ -107,9 +102,9 @@ def lone_unit():
     one schematic unit, with a thermal and a flicker term fitted to its noise."""
     where = common.folder("model_unit")
     spice.run(model_decks.unit_deck(), where, "unit")
-    frequency, gm = _complex(where / "gm.txt")
-    _, output = _complex(where / "output.txt")
-    _, input_admittance = _complex(where / "input.txt")
+    frequency, gm = spice.read_complex_table(where / "gm.txt")
+    _, output = spice.read_complex_table(where / "output.txt")
+    _, input_admittance = spice.read_complex_table(where / "input.txt")
     noise_frequency, noise = _noise(where / "noise.txt")
     gm_low = abs(float(gm[0].real))
     referred = noise / gm_low ** 2

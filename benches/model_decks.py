@@ -1,7 +1,6 @@
 """Block decks of the model: each node with everything on it, a lone unit, the arrays, and units under
 mismatch. Each deck's parts are read from the netlists, so the decks follow the circuit."""
 
-import os
 import re
 from pathlib import Path
 
@@ -319,14 +318,8 @@ def array_deck(codes):
 
 def mismatch_header(folder, seed=MISMATCH_SEED):
     """The corner's header with mismatch switched on and a fixed seed, for the mismatch deck alone."""
-    spice.signoff_header()
-    text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    switched, count = re.subn(r"^\.param\s+MC_MM_SWITCH\s*=\s*\d+\s*$", ".param MC_MM_SWITCH=1", text, flags=re.M)
-    seeded, seeds = re.subn(r"^(\.option\b.*?\bseed\s*=\s*)\d+", rf"\g<1>{seed}", switched, flags=re.M | re.I)
-    if count != 1 or seeds != 1:
-        raise spice.SimulationError("the corner's header does not set MC_MM_SWITCH and the seed once each")
-    path = Path(folder) / "mismatch_header.spice"
-    path.write_text(seeded)
+    path = common.edited_header(Path(folder) / "mismatch_header.spice", [(r"^\.param\s+MC_MM_SWITCH\s*=\s*\d+\s*$", ".param MC_MM_SWITCH=1"),
+                                         (r"^(\.option\b.*?\bseed\s*=\s*)\d+", rf"\g<1>{seed}")])
     return f'.include "{path}"\n'
 
 

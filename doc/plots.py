@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from ladder import measure, spice  # noqa: E402
+from ladder import spice  # noqa: E402
 
 RUN = ROOT / "build/signoff/filter/spec/trimmed"
 DRIFT = ROOT / "build/drift/drift.json"
@@ -22,13 +22,6 @@ CORNERS = {"tt": "tt, 27 C, 1.80 V", "ss_cold": "ss, -40 C, 1.62 V", "ff_hot": "
 PROCESSES = {"tt": "tt, 1.80 V", "ss_cold": "ss, 1.62 V, passives high", "ff_hot": "ff, 1.98 V, passives low"}
 SIZE = (6.4, 3.6)
 DPI = 90
-
-
-def complex_table(path):
-    table = np.loadtxt(path)
-    if table.ndim != 2 or table.shape[1] != 3:
-        raise SystemExit(f"{path}: expected frequency, real and imaginary parts")
-    return table[:, 0], table[:, 1] + 1j * table[:, 2]
 
 
 def figure():
@@ -46,7 +39,7 @@ def save(fig, name):
 def response():
     fig, axes = figure()
     for corner, label in CORNERS.items():
-        frequency, gain = complex_table(RUN / corner / "trimmed_response/response.txt")
+        frequency, gain = spice.read_complex_table(RUN / corner / "trimmed_response/response.txt")
         axes.semilogx(frequency, 20 * np.log10(np.abs(gain)), label=label)
 
     # mask
@@ -60,7 +53,7 @@ def response():
     axes.legend(loc="lower left", fontsize=8)
     inset = axes.inset_axes([0.52, 0.55, 0.44, 0.38])
     for corner in CORNERS:
-        frequency, gain = complex_table(RUN / corner / "trimmed_response/response.txt")
+        frequency, gain = spice.read_complex_table(RUN / corner / "trimmed_response/response.txt")
         inset.semilogx(frequency, 20 * np.log10(np.abs(gain)))
     inset.plot([1e3, 18e3], [-1, -1], "k--", linewidth=1)
     inset.set_xlim(1e3, 30e3)

@@ -60,8 +60,8 @@ def values(folder):
         for row in csv.DictReader(handle):
             try:
                 rows.setdefault(row["row"], []).append((row["where"], float(row["value"])))
-            except ValueError:
-                continue
+            except (TypeError, ValueError):
+                raise SystemExit(f"{path}: row {row.get('row')} at {row.get('where')} has no number") from None
     return rows
 
 

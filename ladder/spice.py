@@ -5,6 +5,8 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 KIT_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
 # corners of the sign-off run: process, temperature, supply, passives
@@ -112,6 +114,18 @@ def read_table(path, columns):
     if not rows or any(len(row) != 2 * columns for row in rows):
         raise SimulationError(f"{path}: expected {columns} vectors a row")
     return [[float(row[0]) for row in rows]] + [[float(row[2 * k + 1]) for row in rows] for k in range(columns)]
+
+
+def read_complex_table(path):
+    """wrdata of one complex vector: frequency and the complex values."""
+    rows = [line.split() for line in Path(path).read_text().split("\n") if line.strip()]
+    if not rows or any(len(row) != 3 for row in rows):
+        raise SimulationError(f"{path}: expected frequency, real and imaginary parts")
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError:
+        raise SimulationError(f"{path}: a value is not a number") from None
+    return table[:, 0], table[:, 1] + 1j * table[:, 2]
 
 
 REVERSAL = re.compile(r"Error: time reversal \(([-+.\deE]+)->([-+.\deE]+)\) in Icarus Shim VPI!")

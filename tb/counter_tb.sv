@@ -202,30 +202,26 @@ module counter_tb;
 
     // known answers
 
-    task automatic check_reference();
+    task automatic check_against_reference(input string timer, input logic [15:0] got_count,
+                                           input longint got_edge, input int unsigned timeout);
         longint expected_edge;
         int     expected_count;
-        expected_edge  = reference_done_edge(TIMEOUT);
-        expected_count = reference_count(TIMEOUT);
-        $display("case %s: count %0d against %0d sampled, done on edge %0d against %0d",
-                 case_name, count, expected_count, done_edge, expected_edge);
-        if (count !== 16'(expected_count))
-            miss($sformatf("count %0d, the sampled edges give %0d", count, expected_count));
-        if (done_edge != expected_edge)
-            miss($sformatf("done on edge %0d, the sampled edges give %0d", done_edge, expected_edge));
+        expected_edge  = reference_done_edge(timeout);
+        expected_count = reference_count(timeout);
+        $display("case %s: %scount %0d against %0d sampled, done on edge %0d against %0d",
+                 case_name, timer, got_count, expected_count, got_edge, expected_edge);
+        if (got_count !== 16'(expected_count))
+            miss($sformatf("%scount %0d, the sampled edges give %0d", timer, got_count, expected_count));
+        if (got_edge != expected_edge)
+            miss($sformatf("%sdone on edge %0d, the sampled edges give %0d", timer, got_edge, expected_edge));
+    endtask
+
+    task automatic check_reference();
+        check_against_reference("", count, done_edge, TIMEOUT);
     endtask
 
     task automatic check_short_reference();
-        longint expected_edge;
-        int     expected_count;
-        expected_edge  = reference_done_edge(SHORT_TIMEOUT);
-        expected_count = reference_count(SHORT_TIMEOUT);
-        $display("case %s: short timer's count %0d against %0d sampled, done on edge %0d against %0d",
-                 case_name, short_count, expected_count, short_done_edge, expected_edge);
-        if (short_count !== 16'(expected_count))
-            miss($sformatf("short timer's count %0d, the sampled edges give %0d", short_count, expected_count));
-        if (short_done_edge != expected_edge)
-            miss($sformatf("short timer's done on edge %0d, the sampled edges give %0d", short_done_edge, expected_edge));
+        check_against_reference("short timer's ", short_count, short_done_edge, SHORT_TIMEOUT);
     endtask
 
     // Edges 8 and 24 of the counter are the model's rises first + 8 - spurious and
