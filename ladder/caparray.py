@@ -8,8 +8,12 @@ from . import prototype
 MIM_DENSITY = 2.0e-15          # F/um2 of cap_mim_m3_1 at the typical corner
 MIM_EDGE_UM = 0.15             # the model widens each side by this much
 UNIT_FARAD = 2 * prototype.TRIM_LSB * prototype.C1_FARAD    # one branch unit, single-ended
-SWITCH_LENGTH_UM = 0.15
-# switch width per unit branch: 2.6 kohm at ss, -40 C and 1.62 V against 0.38 pF, so 1.0 ns
+# An off switch loads its node at 20 kHz with its channel conductance at zero vds. At ff, 85 C that
+# is 27 pS for l 0.18, against 31 pS for l 0.15, 134 pS for l 0.25 and 91 pS for l 1 (the halo
+# implants raise the threshold of the shortest devices), and the thick-oxide nfet leaks 760 pS.
+# The on switch's series resistance loads the node as w^2 C^2 R, 8.5 pS a unit at ss_cold, so the
+# width stays at its minimum.
+SWITCH_LENGTH_UM = 0.18
 SWITCH_WIDTH_UM = 0.42
 
 # the fixed capacitor is trimmed so that the typical corner lands on code 6.
@@ -49,8 +53,8 @@ def netlist(node):
              mim("cfixn", "n", "p", half_side), "",
              "* trim branches. each unit has its own switch beside it and its top plate on the switch, so an",
              "* off unit's floating node is a small plate high above the substrate. the bottom plate's 4 ff to",
-             "* the substrate then loads p or n alike at every code. each switch is 0.42 um wide, 2.6 kohm at",
-             "* ss_cold against its unit, so 1.0 ns.", ""]
+             "* the substrate then loads p or n alike at every code. each switch is 0.42 / 0.18 um, 2.9 kohm",
+             "* at ss_cold against its unit (1.2 ns), and the least leakage of any length at ff and 85 c.", ""]
     for bit in range(prototype.TRIM_BITS):
         count = units << bit
         lines.append(f"* bit {bit}, {count} unit{'s' * (count > 1)} of {UNIT_FARAD * 1e15:.0f} ff a side")

@@ -25,20 +25,22 @@ xi3 v3p v3n outp outn outp outn t0 t1 t2 t3 cmo3 pgate3 nbias ncas pcas vcm vdd 
 * 4 / gm across v2 in place of the termination's 1 / gm. the lighter damping cuts the pull of negres's
 * limiting on f_osc and its spread over corners. the loss is the same poly as the bias resistor that
 * sets i0, so m moves only with the bias's inversion level (1.70 to 1.83 over the corners)
-* 2 x 6 x 560 um (6.72 mohm at tt)
-xloss1 v2p loss1 vss sky130_fd_pr__res_high_po w=0.35 l=560
+* 2 x 6 x 560 um (6.72 mohm at tt). a switch at each end leaves none of the string on v2 in normal
+* mode, where its area capacitance would load v2 as an open rc line
+xglossp v2p lossp test_en test_enb vdd vss tgate
+xloss1 lossp loss1 vss sky130_fd_pr__res_high_po w=0.35 l=560
 xloss2 loss1 loss2 vss sky130_fd_pr__res_high_po w=0.35 l=560
 xloss3 loss2 loss3 vss sky130_fd_pr__res_high_po w=0.35 l=560
 xloss4 loss3 loss4 vss sky130_fd_pr__res_high_po w=0.35 l=560
 xloss5 loss4 loss5 vss sky130_fd_pr__res_high_po w=0.35 l=560
-xloss6 loss5 lossp vss sky130_fd_pr__res_high_po w=0.35 l=560
-xgloss lossp lossn test_en test_enb vdd vss tgate
-xloss7 lossn loss7 vss sky130_fd_pr__res_high_po w=0.35 l=560
+xloss6 loss5 loss6 vss sky130_fd_pr__res_high_po w=0.35 l=560
+xloss7 loss6 loss7 vss sky130_fd_pr__res_high_po w=0.35 l=560
 xloss8 loss7 loss8 vss sky130_fd_pr__res_high_po w=0.35 l=560
 xloss9 loss8 loss9 vss sky130_fd_pr__res_high_po w=0.35 l=560
 xloss10 loss9 loss10 vss sky130_fd_pr__res_high_po w=0.35 l=560
 xloss11 loss10 loss11 vss sky130_fd_pr__res_high_po w=0.35 l=560
-xloss12 loss11 v2n vss sky130_fd_pr__res_high_po w=0.35 l=560
+xloss12 loss11 lossn vss sky130_fd_pr__res_high_po w=0.35 l=560
+xglossn lossn v2n test_en test_enb vdd vss tgate
 
 * test-mode oscillator and its detector
 xneg v2p v2n test_en nbias vdd vss negres

@@ -339,7 +339,7 @@ def test_the_self_test_loop_is_the_tau_2tau_pair():
 
 def test_each_node_deck_takes_the_top_levels_parts_on_it():
     names = {state: {part[0] for part in model_decks._loads(state)[0]} for state in ("V2", "V3", "V4")}
-    assert {"xneg", "xkick", "xkickbuffer", "xgterm1", "xgterm4", "xloss1", "xloss12", "xgloss"} <= names["V2"]
+    assert {"xneg", "xkick", "xkickbuffer", "xgterm1", "xgterm4", "xloss1", "xloss12", "xglossp", "xglossn"} <= names["V2"]
     assert names["V3"] == {"xcmp"}
     assert names["V4"] == {"xgfeed1", "xgfeed2", "xgfeed3", "xgfeed4"}
     assert not names["V2"] & names["V4"]
