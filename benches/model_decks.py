@@ -172,13 +172,14 @@ def unit_name(cell, port):
     return f"{cell}.{port[:-1] if port.endswith('p') else port}"
 
 
-def node_deck(state, code):
+def node_deck(state, code, sweep=SWEEP, noise=True):
     """One state node at a code, or the input: the node's integrator with every input on a source of its
     own, the top level's parts on the node, and the inputs of every integrator that reads the node,
     those integrators' outputs held. The node is held at vcm, or driven differentially for its
     admittance. The input is driven as in the fixture. Where a reading pair reaches the node through
     other parts (the gates that test_en switches), the deck takes that path's transfer and its noise at
-    the pair. Returns the deck, the node's driven pairs and the paths as (unit, p, n)."""
+    the pair. sweep is the AC sweep, and noise=False leaves the noise runs out. Returns the deck, the
+    node's driven pairs and the paths as (unit, p, n)."""
     found = integrators()
     p, n = (state_nets() | {INPUT: tuple(top()[0][:2])})[state]
     parts, reached, others = _loads(state)
@@ -239,25 +240,26 @@ def node_deck(state, code):
         node_sources = ("vnodep", "vnoden")
 
     saved = " ".join([f"{source}#branch" for source in node_sources] + [f"v({net})" for _, a, b in paths for net in (a, b)])
-    control = [f"save {saved}"] + [f"alter {source} acmag = 0.5" for source in node_sources] + [f"ac {SWEEP}"]
+    control = [f"save {saved}"] + [f"alter {source} acmag = 0.5" for source in node_sources] + [f"ac {sweep}"]
     if state != INPUT:
         control += ["let admittance = -(vnodep#branch - vnoden#branch) / 2", "wrdata admittance.txt admittance"]
     for unit, a, b in paths:
         control += [f"let path = v({a}) - v({b})", f"wrdata path_{unit}.txt path"]
     control += ["destroy all"] + [f"alter {source} acmag = 0" for source in node_sources]
     for a, b in drives:
-        control += [f"alter vdrive_{a} acmag = 0.5", f"alter vdrive_{b} acmag = 0.5", f"ac {SWEEP}",
+        control += [f"alter vdrive_{a} acmag = 0.5", f"alter vdrive_{b} acmag = 0.5", f"ac {sweep}",
                     "let gm = (vnodep#branch - vnoden#branch) / 2", f"wrdata gm_{a}.txt gm", "destroy all",
                     f"alter vdrive_{a} acmag = 0", f"alter vdrive_{b} acmag = 0"]
 
     # the node held, for the noise current into it and the noise that each path brings to its pair
-    probe = f"vdrive_{drives[0][0]}" if drives else node_sources[0]
-    control += ["save all", f"alter {probe} acmag = 0.5"]
-    outputs = ([("noise.txt", "v(sensep, sensen)")] if drives else []) + [
-        (f"path_noise_{unit}.txt", f"v({a}, {b})") for unit, a, b in paths]
-    for name, output in outputs:
-        control += [f"noise {output} {probe} {NOISE_SWEEP}", "setplot noise1", f"wrdata {name} onoise_spectrum",
-                    "destroy all"]
+    if noise:
+        probe = f"vdrive_{drives[0][0]}" if drives else node_sources[0]
+        control += ["save all", f"alter {probe} acmag = 0.5"]
+        outputs = ([("noise.txt", "v(sensep, sensen)")] if drives else []) + [
+            (f"path_noise_{unit}.txt", f"v({a}, {b})") for unit, a, b in paths]
+        for name, output in outputs:
+            control += [f"noise {output} {probe} {NOISE_SWEEP}", "setplot noise1", f"wrdata {name} onoise_spectrum",
+                        "destroy all"]
     title = f"model block: {'the input' if state == INPUT else f'node {state}'} at code {code}"
     return (common.head(title) + "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n"), \
         [a for a, _ in drives], paths

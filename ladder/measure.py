@@ -134,6 +134,20 @@ def rejection_db(supply_ripple, output_ripple):
     return 20 * math.log10(supply_ripple / output_ripple)
 
 
+def node_gain_db(transconductance, admittance):
+    """A unit's gm over the real part of the admittance of the node it drives, in dB. In band the node is
+    almost all capacitance, so only the real part is its loss."""
+    try:
+        transconductance, admittance = complex(transconductance), complex(admittance)
+    except (TypeError, ValueError):
+        raise MeasureError("node gain needs a complex gm and a complex admittance") from None
+    if not all(math.isfinite(part) for part in (transconductance.real, transconductance.imag, admittance.real, admittance.imag)):
+        raise MeasureError("node gain needs finite values")
+    if admittance.real <= 0 or transconductance == 0:
+        raise MeasureError(f"a node conductance of {admittance.real:.3g} S or a gm of 0 has no gain")
+    return 20 * math.log10(abs(transconductance) / admittance.real)
+
+
 def rising_edges(time, signal, threshold):
     """Times at which the signal rises through threshold, interpolated."""
     time, signal = _curve(time, signal, "signal", positive=False)
