@@ -137,6 +137,47 @@ def mismatch():
     return float(np.std(gm, ddof=1) / np.mean(gm)), gm.tolist()
 
 
+def bias_mismatch(batches=model_decks.BIAS_BATCHES, count=model_decks.BIAS_BATCH):
+    """Relative sigma of gm over units that each have a bias block of their own, under mismatch. The
+    biases are run in small decks, because a deck of sixty takes seven times as long as six of ten."""
+    gm = []
+    for batch in range(batches):
+        where = common.folder(f"model_bias_mismatch_{batch}")
+        seed = model_decks.MISMATCH_SEED + 1 + batch
+        found = spice.values(spice.run(model_decks.bias_mismatch_deck(where, count, seed), where, "bias_mismatch"),
+                             [f"unit{k}_gm" for k in range(count)])
+        gm += [found[f"unit{k}_gm"] for k in range(count)]
+    gm = np.array(gm)
+    if np.any(gm <= 0):
+        raise spice.SimulationError("a unit with its own bias has no gm under mismatch")
+    return float(np.std(gm, ddof=1) / np.mean(gm))
+
+
+def common_sigma(separate, shared):
+    """The spread that every unit on one bias shares, from the spread of units on biases of their own and
+    of units on one bias: the two add in power."""
+    separate, shared = model._finite(separate, "the separate spread"), model._finite(shared, "the shared spread")
+    if separate <= shared:
+        raise model.ModelError(f"units on separate biases spread by {separate:.3g}, no more than on one bias "
+                               f"({shared:.3g}), so the decks resolve no shared part")
+    return math.sqrt(separate ** 2 - shared ** 2)
+
+
+def array_mismatch(code, copies=model_decks.ARRAY_COPIES):
+    """Sigma in farads of each node's trim array at a code, over separate copies under mismatch."""
+    where = common.folder("model_array_mismatch")
+    deck, names = model_decks.array_deck([code], copies)
+    deck = deck.replace(spice.signoff_header(), model_decks.mismatch_header(where, model_decks.ARRAY_SEED))
+    found = spice.values(spice.run(deck, where, "array_mismatch"), [f"{name}_farad" for name in names])
+    spread = {}
+    for node, state in zip((1, 2, 3), model.STATES):
+        values = np.array([found[f"c{node}_{code}_{copy}_farad"] for copy in range(copies)])
+        if np.any(values <= 0):
+            raise spice.SimulationError(f"a copy of cap_c{node} has no capacitance under mismatch")
+        spread[state] = float(np.std(values, ddof=1))
+    return spread
+
+
 def blocks(code):
     """Every block parameter of the model at a code, as bench model writes it."""
     units = model_decks.units()
@@ -147,7 +188,12 @@ def blocks(code):
     parameters["lone_unit"] = lone_unit()
     parameters["arrays_f"] = arrays(sorted({code, trim.TEST_CODE}))
     parameters["gm_sigma"], parameters["mismatch_gm_s"] = mismatch()
-    parameters["mismatch"] = {"units": model_decks.MISMATCH_UNITS, "seed": model_decks.MISMATCH_SEED}
+    parameters["separate_bias_gm_sigma"] = bias_mismatch()
+    parameters["common_gm_sigma"] = common_sigma(parameters["separate_bias_gm_sigma"], parameters["gm_sigma"])
+    parameters["array_sigma_f"] = array_mismatch(code)
+    parameters["mismatch"] = {"units": model_decks.MISMATCH_UNITS, "seed": model_decks.MISMATCH_SEED,
+                              "separate_biases": model_decks.BIAS_BATCHES * model_decks.BIAS_BATCH,
+                              "array_copies": model_decks.ARRAY_COPIES}
     return parameters
 
 
@@ -180,7 +226,14 @@ def figures(parameters, ladder):
               "gm_sigma_pct": parameters["gm_sigma"] * 100}
 
     noise_frequency = np.array(parameters["nodes"][0]["noise_frequency_hz"])
-    edge_sigma, count_sigma = ladder.mismatch(parameters["gm_sigma"])
+    capacitance_sigma = {}
+    for node in parameters["nodes"]:
+        at = int(np.argmin(abs(np.array(node["frequency_hz"]) - model.PHASE_HZ)))
+        capacitance_sigma[node["name"]] = parameters["array_sigma_f"][node["name"]] / node["capacitance_f"][at]
+        found[f"c_sigma_{node['name'].lower()}_pct"] = capacitance_sigma[node["name"]] * 100
+    found["separate_bias_gm_sigma_pct"] = parameters["separate_bias_gm_sigma"] * 100
+    found["common_gm_sigma_pct"] = parameters["common_gm_sigma"] * 100
+    edge_sigma, count_sigma = ladder.mismatch(parameters["gm_sigma"], parameters["common_gm_sigma"], capacitance_sigma)
     found |= {"f1db_khz": ladder.swept_edge() / 1e3, "gain_error_db": ladder.gain_error_db(),
               "stopband_db": float(ladder.gain_db([STOPBAND_HZ])[0]),
               "noise_uvrms": ladder.integrated_noise(noise_frequency) * 1e6,

@@ -19,6 +19,11 @@ INPUT = "input"
 SOURCE = ("ecommon", "vinp", "vinn", "rinp", "rinn")
 MISMATCH_SEED = 11
 MISMATCH_UNITS = 100
+# separate biases in decks of BIAS_BATCH, seeds from MISMATCH_SEED + 1, and the arrays' copies
+BIAS_BATCHES = 6
+BIAS_BATCH = 10
+ARRAY_COPIES = 20
+ARRAY_SEED = 31
 
 
 class NetlistError(spice.SimulationError):
@@ -265,12 +270,12 @@ def node_deck(state, code, sweep=SWEEP, noise=True):
         [a for a, _ in drives], paths
 
 
-def _unit(name, inputs, outputs):
+def _unit(name, inputs, outputs, bias=""):
     """A gm_unit whose outputs reach their held nets through ammeters, with a cmfb of its own for its
-    load gates, as in its integrator."""
-    return [f"x{name} {inputs[0]} {inputs[1]} {name}_p {name}_n {name}_gate nbias ncas pcas vdd 0 gm_unit",
+    load gates, as in its integrator. bias names the bias block whose nets it takes (nbias{bias} ...)."""
+    return [f"x{name} {inputs[0]} {inputs[1]} {name}_p {name}_n {name}_gate nbias{bias} ncas{bias} pcas{bias} vdd 0 gm_unit",
             f"vsense_{name}_p {name}_p {outputs[0]} dc 0", f"vsense_{name}_n {name}_n {outputs[1]} dc 0",
-            f"x{name}_cm {outputs[0]} {outputs[1]} vcm {name}_gate nbias vdd 0 cmfb"]
+            f"x{name}_cm {outputs[0]} {outputs[1]} vcm{bias} {name}_gate nbias{bias} vdd 0 cmfb"]
 
 
 def unit_deck():
@@ -295,21 +300,22 @@ def unit_deck():
             + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n")
 
 
-def array_deck(codes):
+def array_deck(codes, copies=1):
     """Each schematic trim array alone at each code, driven differentially about vcm through its own
-    trim pins."""
+    trim pins, in separate copies where copies is above 1."""
     vdd = common.supply()
     lines = _controls(0)
     names = []
     for node in (1, 2, 3):
         for code in codes:
-            name = f"c{node}_{code}"
-            names.append(name)
-            lines.append(f"x{name} {name}_p {name}_n {' '.join(f'{name}_t{bit}' for bit in range(4))} 0 cap_c{node}")
-            for bit in range(4):
-                lines += [f"v{name}_trim{bit} {name}_trim{bit} 0 dc {vdd if code >> bit & 1 else 0.0}",
-                          f"r{name}_trim{bit} {name}_trim{bit} {name}_t{bit} {common.PIN_OHM}"]
-            lines += [f"v{name}_p {name}_p hold dc 0 ac 0.5", f"v{name}_n {name}_n hold dc 0 ac 0.5 180"]
+            for copy in range(copies):
+                name = f"c{node}_{code}" + (f"_{copy}" if copies > 1 else "")
+                names.append(name)
+                lines.append(f"x{name} {name}_p {name}_n {' '.join(f'{name}_t{bit}' for bit in range(4))} 0 cap_c{node}")
+                for bit in range(4):
+                    lines += [f"v{name}_trim{bit} {name}_trim{bit} 0 dc {vdd if code >> bit & 1 else 0.0}",
+                              f"r{name}_trim{bit} {name}_trim{bit} {name}_t{bit} {common.PIN_OHM}"]
+                lines += [f"v{name}_p {name}_p hold dc 0 ac 0.5", f"v{name}_n {name}_n hold dc 0 ac 0.5 180"]
     control = ["save " + " ".join(f"v{name}_p#branch v{name}_n#branch" for name in names), "ac lin 1 20k 20k"]
     for name in names:
         control += [f"let y_{name} = -(v{name}_p#branch - v{name}_n#branch) / 2",
@@ -337,4 +343,26 @@ def mismatch_deck(folder, count=MISMATCH_UNITS):
                     f"echo unit{k}_gm = $&gm{k}"]
     head = common.head("model block: separate units under mismatch")
     head = head.replace(spice.signoff_header(), mismatch_header(folder))
+    return head + "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n"
+
+
+def bias_mismatch_deck(folder, count, seed):
+    """Separate bias blocks under mismatch, each with one unit and its cmfb, so each unit's gm spreads by
+    its own mismatch and by its bias's."""
+    vdd = common.supply()
+    bias = next((nets, settings) for _, nets, model, settings in top()[1] if model == "bias")
+    lines = [f"vsupply vdd 0 dc {vdd}", "vtest testdrive 0 dc 0"]
+    for k in range(count):
+        nets = {net: f"{net}{k}" for net in bias[0] if net not in ("vdd", "vss")}
+        lines.append(_line(f"xbias{k}", [nets.get(net, net) for net in bias[0]], "bias", bias[1]))
+        lines += [f"ehold{k} hold{k} 0 vcm{k} 0 1",
+                  f"vdrive{k}p drive{k}p hold{k} dc 0 ac 0.5", f"vdrive{k}n drive{k}n hold{k} dc 0 ac 0.5 180"]
+        lines += _unit(f"unit{k}", (f"drive{k}p", f"drive{k}n"), (f"hold{k}", f"hold{k}"), bias=str(k))
+    control = ["save " + " ".join(f"vsense_unit{k}_p#branch vsense_unit{k}_n#branch" for k in range(count)),
+               "ac lin 1 1k 1k"]
+    for k in range(count):
+        control += [f"let gm{k} = real((vsense_unit{k}_p#branch - vsense_unit{k}_n#branch) / 2)",
+                    f"echo unit{k}_gm = $&gm{k}"]
+    head = common.head("model block: separate biases under mismatch, one unit each")
+    head = head.replace(spice.signoff_header(), mismatch_header(folder, seed))
     return head + "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n"

@@ -297,16 +297,57 @@ class Ladder:
             raise ModelError("the self-test loop must be two units, each reading the other's node")
         return {unit.name: (0.5 / unit.count if unit.loop else 0.0) for unit in self.units}
 
-    def mismatch(self, gm_sigma):
-        """Sigma of the edge and of the count error (predicted less simulated edge), both relative, from
-        independent units whose gm spreads by gm_sigma (relative)."""
+    def scaled_node(self, name, factor):
+        """The ladder with one node's capacitance scaled."""
+        if not any(node.name == name for node in self.nodes):
+            raise ModelError(f"no node {name!r}")
+        factor = _finite(factor, "the factor", "positive")
+
+        def scale(node):
+            capacitance = node.capacitance
+            if isinstance(capacitance, Table):
+                capacitance = Table(capacitance.frequency, tuple(value * factor for value in capacitance.values))
+            else:
+                capacitance = capacitance * factor
+            return replace(node, capacitance=capacitance)
+        return replace(self, nodes=tuple(scale(node) if node.name == name else node for node in self.nodes))
+
+    def capacitance_sensitivity(self, step=1e-4):
+        """{node: d ln(edge) / d ln(C)}."""
+        found = {}
+        for node in self.nodes:
+            up, down = self.scaled_node(node.name, 1 + step).edge(), self.scaled_node(node.name, 1 - step).edge()
+            found[node.name] = math.log(up / down) / math.log((1 + step) / (1 - step))
+        return found
+
+    def mismatch(self, gm_sigma, common_sigma=0.0, capacitance_sigma=None):
+        """Sigma of the edge and of the count error (predicted less simulated edge), both relative.
+
+        Each unit's gm spreads on its own by gm_sigma, every unit's gm moves together by common_sigma (the
+        bias that they share), and each node's capacitance spreads by capacitance_sigma[node], all relative
+        and independent. The count follows the loop's two units and C1 and C2, each by a half, so a spread
+        that every unit shares moves the count and the edge alike and leaves the count error.
+        """
         gm_sigma = _finite(gm_sigma, "the spread of gm")
+        common_sigma = _finite(common_sigma, "the common spread of gm")
+        capacitance_sigma = capacitance_sigma or {}
+        if not set(capacitance_sigma) <= set(STATES):
+            raise ModelError(f"capacitance spreads are given for nodes {sorted(capacitance_sigma)}, not {STATES}")
         edge, _ = self.edge_sensitivity()
         loop = self.loop_sensitivity()
         counts = {unit.name: unit.count for unit in self.units}
-        edge_sigma = gm_sigma * math.sqrt(sum(counts[name] * edge[name] ** 2 for name in edge))
-        count_sigma = gm_sigma * math.sqrt(sum(counts[name] * (loop[name] - edge[name]) ** 2 for name in edge))
-        return edge_sigma, count_sigma
+        edge_power = gm_sigma ** 2 * sum(counts[name] * edge[name] ** 2 for name in edge)
+        count_power = gm_sigma ** 2 * sum(counts[name] * (loop[name] - edge[name]) ** 2 for name in edge)
+        edge_power += common_sigma ** 2 * sum(counts[name] * edge[name] for name in edge) ** 2
+        count_power += common_sigma ** 2 * sum(counts[name] * (loop[name] - edge[name]) for name in edge) ** 2
+        if capacitance_sigma:
+            nodes = self.capacitance_sensitivity()
+            loop_nodes = {unit.node for unit in self.units if unit.loop}
+            for name, sigma in capacitance_sigma.items():
+                sigma = _finite(sigma, f"the spread of {name}'s capacitance")
+                edge_power += (sigma * nodes[name]) ** 2
+                count_power += (sigma * ((-0.5 if name in loop_nodes else 0.0) - nodes[name])) ** 2
+        return math.sqrt(edge_power), math.sqrt(count_power)
 
 
 def _table(found, frequency_key, values_key, scale=1.0):
