@@ -221,10 +221,13 @@ wrdata noise.txt onoise_spectrum
 destroy all
 """
     idle = "" if supply_ripple else """destroy all
-save vsupply#branch
+save vsupply#branch outp outn
 tran 1u 300u
 meas tran idle_current avg i(vsupply) from=200u to=300u
+let difference = v(outp) - v(outn)
+meas tran output_offset avg difference from=200u to=300u
 echo idd_a = $&idle_current
+echo offset_v = $&output_offset
 """
     deck = (head(f"trimmed filter at code {code}") + fixture(code, None, "ac 1" if supply_ripple else "", not supply_ripple)
             + f"""
@@ -240,8 +243,9 @@ wrdata response.txt v(outp)-v(outn)
     found = {"frequency": frequency, "response": response}
     if not supply_ripple:
         noise_frequency, density = spice.read_table(where / "noise.txt", 1)
+        idle = spice.values(text, ["idd_a", "offset_v"])
         found |= {"noise_frequency": np.array(noise_frequency), "noise": np.array(density),
-                  "idd": -spice.values(text, ["idd_a"])["idd_a"]}
+                  "idd": -idle["idd_a"], "offset": idle["offset_v"]}
     return found
 
 

@@ -1,5 +1,6 @@
 """Self-test, trim, then the third harmonic of a 2 kHz, 200 mVpp differential input."""
 
+import argparse
 import sys
 
 import numpy as np
@@ -12,12 +13,18 @@ PERIODS = 8
 SETTLE_S = 1.5e-3
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--mvpp", type=float, default=200.0, help="differential input, mV peak to peak")
+    args = parser.parse_args(argv)
+    if not 0 < args.mvpp <= 1000:
+        parser.error("the input runs from above 0 to 1000 mVpp")
     try:
         code = common.trimmed_code()["code"]
         where = common.folder("hd3")
         stop = SETTLE_S + PERIODS / FREQUENCY_HZ
-        wave = f"sin(0 {{sign}}0.05 {FREQUENCY_HZ:g})"
+        # each side swings a quarter of the differential peak to peak
+        wave = f"sin(0 {{sign}}{args.mvpp / 4e3:.6g} {FREQUENCY_HZ:g})"
         deck = (common.head(f"third harmonic at code {code}") + common.fixture(code, None, input_ac=False, input_wave=wave)
                 + f"""
 .control

@@ -55,6 +55,7 @@ def main():
     common.say("count_error_pct", abs(found["predicted_hz"] - edge) / edge * 100)
     common.say("noise_uvrms", noise * 1e6)
     common.say("idd_ua", run["idd"] * 1e6)
+    common.say("offset_mv", run["offset"] * 1e3)
     return 0
 
 

@@ -13,6 +13,10 @@ CALIBRATION = ROOT / "ladder/calibration.json"
 TEST_CODE = 8
 SATURATED = 0xFFFF
 LOWEST_HZ, HIGHEST_HZ = 10e3, 26e3
+# The edge drifts by DRIFT_COLD at -40 C and DRIFT_HOT at 85 C from a 27 C trim (the model at tt in the
+# drift record). The trim aims that much off 20 kHz that the two ends lie equally far either side of it.
+DRIFT_COLD, DRIFT_HOT = 0.0257, -0.0321
+TARGET_HZ = 2 * prototype.EDGE_HZ / (2 + DRIFT_COLD + DRIFT_HOT)
 MIM_DENSITY = 2.0e-15
 MIM_EDGE_UM = 0.15
 # nfet_01v8 drain junction at 0 V (cjs, cjsws of the kit's model), and gate overlap
@@ -135,7 +139,7 @@ def predicted_edges(f_osc, k, capacitances, test_code=TEST_CODE):
     return [k * f_osc * capacitances[test_code] / c for c in capacitances]
 
 
-def choose(f_osc, k, capacitances, target_hz=prototype.EDGE_HZ, test_code=TEST_CODE):
+def choose(f_osc, k, capacitances, target_hz=TARGET_HZ, test_code=TEST_CODE):
     """The code whose predicted -1 dB frequency is nearest the target, and that prediction."""
     target_hz = _number(target_hz, "the target")
     edges = predicted_edges(f_osc, k, capacitances, test_code)

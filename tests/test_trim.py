@@ -25,7 +25,7 @@ def trimmed_edge(rc, k=1.129):
     capacitances = ideal_capacitances()
     edges = [20e3 / (rc * c) for c in capacitances]
     f_osc = edges[trim.TEST_CODE] / k
-    code, predicted = trim.choose(f_osc, k, capacitances)
+    code, predicted = trim.choose(f_osc, k, capacitances, target_hz=20e3)
     return code, edges[code], predicted
 
 
@@ -59,7 +59,7 @@ def test_nearest_code_from_either_side(share, expected_code):
     capacitances = [1e-12 * (1 + 0.1 * code) for code in range(16)]
     upper, lower = 1.8 / 1.5, 1.8 / 1.6
     f_osc = 20e3 / (1.2 * (lower + share * (upper - lower)))
-    code, predicted = trim.choose(f_osc, 1.2, capacitances)
+    code, predicted = trim.choose(f_osc, 1.2, capacitances, target_hz=20e3)
     assert code == expected_code
     assert predicted == near(1.2 * f_osc * 1.8 / (1.5 + 0.1 * (expected_code == 6)), 1e-12)
 
@@ -68,6 +68,18 @@ def test_choice_clamps_at_the_ends_of_the_range():
     capacitances = ideal_capacitances()
     assert trim.choose(40e3, 1.0, capacitances)[0] == 15
     assert trim.choose(5e3, 1.0, capacitances)[0] == 0
+
+
+def test_the_target_centres_the_drift_on_the_edge():
+    cold, hot = trim.TARGET_HZ * (1 + trim.DRIFT_COLD), trim.TARGET_HZ * (1 + trim.DRIFT_HOT)
+    assert cold - prototype.EDGE_HZ == near(prototype.EDGE_HZ - hot, 1e-12)
+    assert trim.TARGET_HZ == near(20e3 * 2 / (2 + 0.0257 - 0.0321), 1e-12)
+    # codes 6 and 7 predict 20.13 and 19.94 kHz: 20 kHz lies nearer code 7, the centred target nearer code 6
+    capacitances = [1e-12 * (1 + 0.01 * code) for code in range(16)]
+    f_osc = 20.13e3 * 1.06 / (1.2 * 1.08)
+    assert trim.predicted_edges(f_osc, 1.2, capacitances)[7] == near(19.94e3, 2e-4)
+    assert trim.choose(f_osc, 1.2, capacitances)[0] == 6
+    assert trim.choose(f_osc, 1.2, capacitances, target_hz=20e3)[0] == 7
 
 
 def test_choice_follows_the_target():
