@@ -1,23 +1,38 @@
 """Cutoff drift from a single 27 C trim: self-test and response at 27 C, then the response at the
-corner's own temperature with the same code."""
+corner's own temperature with the same code.
 
+With --seed the run takes that mismatch sample (mismatch on, signoff's seed replaced), so a sample of
+another record can be followed over temperature.
+"""
+
+import argparse
 import os
 import sys
 
 import numpy as np
 
 from benches import common
-from ladder import spice
+from ladder import measure, spice
 
 TRIM_CELSIUS = 27.0
+STOPBAND_HZ = 120e3
 
 
-def header_at(celsius):
-    """signoff's header for this corner with only its temperature changed."""
-    return str(common.edited_header(common.folder("trim_header") / "trim_header.spice", [(r"^\.temp\s+\S+\s*$", f".temp {celsius:g}")]))
+def header_at(celsius, seed=0):
+    """signoff's header for this corner with its temperature changed, and with seed a mismatch sample."""
+    edits = [(r"^\.temp\s+\S+\s*$", f".temp {celsius:g}")]
+    if seed:
+        edits += [(r"^\.param\s+MC_MM_SWITCH\s*=\s*\d+\s*$", ".param MC_MM_SWITCH=1"),
+                  (r"^(\.option\b.*?\bseed\s*=\s*)\d+", rf"\g<1>{seed}")]
+    return str(common.edited_header(common.folder("trim_header") / f"trim_header_{celsius:g}.spice", edits))
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--seed", type=int, default=0, help="the mismatch sample's seed, 0 for none")
+    args = parser.parse_args(argv)
+    if args.seed < 0:
+        parser.error("a seed is a whole number above zero, or 0 for none")
     if "SIGNOFF_HEADER" not in os.environ:
         print("drift: run through signoff (make drift)", file=sys.stderr)
         return 1
@@ -27,11 +42,15 @@ def main():
         print("drift: SIGNOFF_TEMP is not set", file=sys.stderr)
         return 1
     try:
-        os.environ["SIGNOFF_HEADER"] = header_at(TRIM_CELSIUS)
+        os.environ["SIGNOFF_HEADER"] = header_at(TRIM_CELSIUS, args.seed)
         found = common.trimmed_code("trim_test_mode")
         trimmed = common.trimmed_edge(found["code"], "trim_response")
-        os.environ["SIGNOFF_HEADER"] = corner_header
-        edge = common.trimmed_edge(found["code"], "corner_response")
+        os.environ["SIGNOFF_HEADER"] = header_at(celsius, args.seed) if args.seed else corner_header
+        run = common.response(found["code"], "corner_response")
+        frequency, gain = run["frequency"], 20 * np.log10(np.abs(run["response"]))
+        edge = measure.edge(frequency, gain)
+        least, greatest = measure.passband(frequency, gain)
+        stopband = measure.gain_at(frequency, gain, STOPBAND_HZ)
     except (spice.SimulationError, ValueError) as error:
         print(f"drift: {error}", file=sys.stderr)
         return 1
@@ -43,6 +62,9 @@ def main():
     common.say("f1db_27c_khz", trimmed / 1e3)
     common.say("f1db_khz", edge / 1e3)
     common.say("drift_pct", (edge / trimmed - 1) * 100)
+    common.say("passband_min_db", least)
+    common.say("passband_max_db", greatest)
+    common.say("stopband_db", stopband)
     return 0
 
 
