@@ -1,7 +1,7 @@
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 
-.PHONY: all trimmed gmid counter tb caps calibrate crossings peak drift mismatch datasheet layout flow test check clean
+.PHONY: all trimmed gmid counter tb caps calibrate crossings peak drift mismatch datasheet layout wiring flow test check clean
 
 all: trimmed
 
@@ -42,15 +42,23 @@ drift: gmid counter layout
 mismatch: gmid counter layout
 	$(PYTHON) crossings/record.py mismatch
 
-# the datasheet's generated tables, curves and integ2's picture, from the last make check, make drift and make mismatch
+# the datasheet's generated tables, curves and the integrators' picture, from the last make check, make drift
+# and make mismatch
 datasheet:
 	$(PYTHON) doc/tables.py
 	$(PYTHON) doc/plots.py
-	$${PYTHON_EXE:-python3} doc/layout_picture.py integ2
+	$${PYTHON_EXE:-python3} doc/layout_picture.py integrators
 
-# integ2 as drawn, rebuilt every time from the netlists' sizes
+INTEGRATORS := integ1 integ2 integ3
+
+# the integrators as drawn, rebuilt every time from the netlists' sizes
 layout:
-	$(PYTHON) layout/integ2.py build/gds/integ2.gds
+	for cell in $(INTEGRATORS); do $(PYTHON) layout/integrator.py $$cell build/gds/$$cell.gds || exit 1; done
+
+# each extraction's capacitance across its outputs against its schematic, for caparray's WIRING_FARAD
+wiring: layout
+	for cell in $(INTEGRATORS); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+	$(PYTHON) -m ladder.wiring
 
 # the counter through the stock OpenROAD flow in build/flow, then its generated picture in doc/
 flow:

@@ -1,21 +1,42 @@
-"""Renders a layout to a PNG in doc/ with KLayout (run it with $PYTHON_EXE): integ2 from
-build/gds/integ2.gds (make layout), or the counter as routed by the OpenROAD flow (make flow)."""
+"""Renders a layout to a PNG in doc/ with KLayout (run it with $PYTHON_EXE): the three integrators side
+by side, from the GDS that layout/integrator.py writes in build/gds (make layout), or the counter as
+routed by the OpenROAD flow (make flow)."""
 
 import os
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
 PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+GDS = ROOT / "build/gds"
+INTEGRATORS = ["integ1", "integ2", "integ3"]
 # the counter shows poly, li1 and met1 to met5 with their contacts and vias
 ROUTING = {(layer, datatype) for layer in range(66, 73) for datatype in (20, 44)}
 PICTURES = {
-    "integ2": (ROOT / "build/gds/integ2.gds", ROOT / "doc/integ2_layout.png", 520, 2.0, True, None),
+    "integrators": (GDS / "integrators.gds", ROOT / "doc/integrators_layout.png", 900, 4.0, False, None),
     "counter": (ROOT / "build/flow/results/sky130hd/osc_counter/base/6_final.gds", ROOT / "doc/counter_layout.png",
                 440, 1.0, False, ROUTING),
 }
+GAP_UM = 20.0
+
+
+def side_by_side(names, path):
+    """The named cells from build/gds in one layout, left to right with their bottoms aligned."""
+    merged = db.Layout()
+    top = merged.create_cell(path.stem)
+    x = 0.0
+    for name in names:
+        source = db.Layout()
+        source.read(str(GDS / f"{name}.gds"))
+        cell = merged.create_cell(name)
+        cell.copy_tree(source.cell(name))
+        box = cell.dbbox()
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - box.left, -box.bottom)))
+        x += box.width() + GAP_UM
+    merged.write(str(path))
 
 
 def render(gds, png, width, margin, texts, shown):
@@ -43,4 +64,6 @@ def render(gds, png, width, margin, texts, shown):
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in PICTURES:
         raise SystemExit(f"usage: layout_picture.py {'|'.join(PICTURES)}")
+    if sys.argv[1] == "integrators":
+        side_by_side(INTEGRATORS, PICTURES["integrators"][0])
     render(*PICTURES[sys.argv[1]])

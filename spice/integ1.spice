@@ -11,7 +11,4 @@ xfeed v3n v3p outp outn pgate nbias ncas pcas vdd vss gm_unit
 xcmfb outp outn vcm cmo nbias vdd vss cmfb
 xcap outp outn t0 t1 t2 t3 vss cap_c1
 
-* wire load estimates
-cwirep outp vss 30f
-cwiren outn vss 30f
 .ends integ1

@@ -7,7 +7,4 @@ xterm termn termp outp outn pgate nbias ncas pcas vdd vss gm_unit
 xcmfb outp outn vcm cmo nbias vdd vss cmfb
 xcap outp outn t0 t1 t2 t3 vss cap_c3
 
-* wire load estimates
-cwirep outp vss 20f
-cwiren outn vss 20f
 .ends integ3

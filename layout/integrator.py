@@ -1,4 +1,7 @@
-"""integ2 drawn with gdstk for SKY130: its two gm_unit, the cmfb and cap_c2, each device sized from its netlist."""
+"""The integrators integ1, integ2 and integ3 drawn with gdstk for SKY130, each device sized from its netlist.
+
+    python3 layout/integrator.py CELL [GDS]
+"""
 
 import re
 import sys
@@ -15,18 +18,28 @@ LAYERS = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20)
           "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "rpm": (86, 20), "npc": (95, 20),
           "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44)}
 
-# input pair: ABBA in one row puts both devices on one centroid in x and in y, and the dummies at the
-# row's ends and between the units give every finger the same neighbours
-PAIR_ORDER = "ABBA"
-# nmos cascodes: the same pattern, since a gradient across them is an offset too. The pmos cascodes and
-# the loads stay whole, side by side: their halves fall in another width bin of the models, and such
-# loads no longer mirror the cmfb's whole diodes (output common mode 0.1 V high in the integrator bench,
-# extracted, at tt).
-CASCODE_ORDER = "ABBA"
+# Each order is one unit's pattern, A and B its two sides. A row repeats every letter once for each unit
+# (see interleave), so every unit's devices, and so every unit, share the row's centre.
 
-# trim array, top row first: a capital is a p-side unit, a small letter an n-side one, A to D bits 0 to 3,
-# a dot a dummy. Every group is point-symmetric about the centre, and p and n units of a bit sit side by side.
-CAP_MAP = """
+# input pair and nmos cascodes: half-width fingers
+PAIR_ORDER = "ABBA"
+CASCODE_ORDER = "ABBA"
+# tails, and the pfet loads and cascodes as whole devices. A half of a pfet falls in another width bin of
+# the models (bins break at 0.55, 1.0 and 3.0 um), which moved the output common mode 0.1 V when integ2's
+# loads were split, so each side of a unit is one device and the sides mirror each other about the row's
+# centre, with the cmfb's diodes in the middle of the load row.
+SIDE_ORDER = "AB"
+
+# trim arrays, one map for each count of units a side, top row first: a capital is a p-side unit, a
+# small letter an n-side one, A to D bits 0 to 3, a dot a dummy, each map as cap_map_rows requires
+CAP_MAPS = {
+    15: """
+. d D c . C d D .
+D d c b a B C D d
+d D C B A b c d D
+. D d C . c D d .
+""",
+    30: """
 . D d c C d D .
 d C D b B d c D
 D c d A a D C d
@@ -35,9 +48,10 @@ c D d b B D d C
 d C D a A d c D
 D c d B b D C d
 . D d C c d D .
-"""
+""",
+}
 
-# degeneration: four segments a resistor, interleaved, with a dummy at each end of the unit's array
+# degeneration: four segments a resistor, with one dummy at each end of the band
 RESISTOR_ORDER = "-ABABBABA-"
 # Each joint adds a head, whose resistance is about 0.75 um of body, and the model adds 0.247 um of
 # length to every segment, so the body is drawn 1.0 um shorter a joint and the unit keeps its gm.
@@ -48,13 +62,15 @@ PITCH = 0.6          # routing tracks
 SPINE_PITCH = 1.0
 DEVICE_GAP = 0.4
 SEGMENT_PITCH = 0.83
+# the met2 lanes that join a resistor's segments, outside the heads
+LANE_PITCH = 0.6
 # Each unit's top plate floats when its switch is off, and goes down to the switch through a met3 island
 # in the gap left of the plate. The island stands 1.2 um from the bottom plates on both sides (capm.2b_a),
 # which sets the gap between the columns' bottom plates.
 COLUMN_GAP = 2.8
 # The bottom plates of a side reach met4 stripes through met3 tabs, one stripe a gap between rows, p and n
 # in turn. A tab's end keeps 1.2 um from the other plates (capm.2b_a). The stripes are in met4 rather than
-# met3 because they cross the gate lines, and each fF they couple there is added to C2 at every code.
+# met3 because they cross the gate lines, and each fF they couple there is added to the node at every code.
 STRIPE_WIDTH = 0.5
 PLATE_CLEARANCE = 1.2
 # outp and outn take the spines nearest the core, between vss and vdd, so that their neighbours match
@@ -73,32 +89,92 @@ class Device:
     l: float
 
 
-def read_subcircuits(*names):
-    found = {}
-    for name in names:
-        text = re.sub(r"\n\+", " ", (ROOT / "spice" / f"{name}.spice").read_text())
-        current = None
-        for line in text.splitlines():
-            words = line.split("$")[0].split()
-            if not words or words[0].startswith("*"):
-                continue
-            key = words[0].lower()
-            if key == ".subckt":
-                current = found[words[1]] = {"ports": words[2:], "parts": []}
-            elif key == ".ends":
-                current = None
-            elif current is not None:
-                if key[0] != "x":
-                    raise SystemExit(f"spice/{name}.spice: {words[0]} is an ideal element, which can't be drawn")
-                nodes = [word for word in words[1:] if "=" not in word]
-                values = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
-                current["parts"].append((key, nodes[:-1], nodes[-1], values))
+def interleave(pattern, count):
+    """(unit, letter) for each place of a row: every letter of pattern once for each of count units, the
+    units forward over the pattern's first half and backward over its second. A dash is one dummy."""
+    places = []
+    for k, letter in enumerate(pattern):
+        if letter == "-":
+            places.append((None, letter))
+        else:
+            units = range(count) if 2 * k < len(pattern) else reversed(range(count))
+            places += [(unit, letter) for unit in units]
+    return places
+
+
+def cap_map_rows(text, units, bits):
+    """The map's rows, bottom first, once it holds units << bit units of every bit on each side and is
+    matched: turned half a turn, every bit's units of a side fall on that side's own (or, for a bit of
+    one unit a side, on the other side's), dummies fall on dummies, and every bit has as many p as n
+    units on the array's edge."""
+    rows = [line.split() for line in text.strip().splitlines()][::-1]
+    if len({len(row) for row in rows}) != 1:
+        raise ValueError("trim map: its rows differ in length")
+    height, width = len(rows), len(rows[0])
+    places = {}
+    for r, row in enumerate(rows):
+        for c, letter in enumerate(row):
+            places.setdefault(letter, []).append((r, c))
+
+    def turned(r, c):
+        return rows[height - 1 - r][width - 1 - c]
+
+    def on_edge(r, c):
+        return r in (0, height - 1) or c in (0, width - 1)
+
+    known = {"."} | {chr(65 + bit) for bit in range(bits)} | {chr(97 + bit) for bit in range(bits)}
+    problems = [f"it holds {letter}" for letter in sorted(set(places) - known)]
+    for bit in range(bits):
+        count = units << bit
+        sides = (chr(65 + bit), chr(97 + bit))
+        for letter in sides:
+            cells = places.get(letter, [])
+            partner = letter if count > 1 else letter.swapcase()
+            if len(cells) != count:
+                problems.append(f"{letter} stands {len(cells)} times for {count} units")
+            if any(turned(*cell) != partner for cell in cells):
+                problems.append(f"{letter} turned half a turn does not fall on {partner}")
+        edges = [sum(on_edge(*cell) for cell in places.get(letter, [])) for letter in sides]
+        if edges[0] != edges[1]:
+            problems.append(f"bit {bit} has {edges[0]} p and {edges[1]} n units on the edge")
+    if any(turned(*cell) != "." for cell in places.get(".", [])):
+        problems.append("its dummies are not symmetric")
+    if problems:
+        raise ValueError("trim map: " + "; ".join(problems))
+    return rows
+
+
+def read_subcircuits(name, found=None):
+    """The subcircuit in spice/NAME.spice and, in turn, every subcircuit of spice/ that it instantiates."""
+    found = {} if found is None else found
+    text = re.sub(r"\n\+", " ", (ROOT / "spice" / f"{name}.spice").read_text())
+    current = None
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        key = words[0].lower()
+        if key == ".subckt":
+            current = found[words[1]] = {"ports": words[2:], "parts": []}
+        elif key == ".ends":
+            current = None
+        elif current is not None:
+            if key[0] != "x":
+                raise SystemExit(f"spice/{name}.spice: {words[0]} is an ideal element, which can't be drawn")
+            nodes = [word for word in words[1:] if "=" not in word]
+            values = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+            current["parts"].append((key, nodes[:-1], nodes[-1], values))
+    for part in found[name]["parts"]:
+        model = part[2]
+        if model not in found and (ROOT / "spice" / f"{model}.spice").exists():
+            read_subcircuits(model, found)
     return found
 
 
-def netlist():
-    """The ports of integ2, and its devices by hierarchical name (xfrom2.xpair1) on flat nets (xfrom2.drain1)."""
-    found = read_subcircuits("integ2", "gm_unit", "cmfb", "cap_c2")
+def netlist(cell):
+    """The cell's ports, its gm_unit instances in netlist order, and its devices by hierarchical name
+    (xfrom2.xpair1) on flat nets (xfrom2.drain1)."""
+    found = read_subcircuits(cell)
     flat = {}
 
     def walk(name, prefix, nets):
@@ -109,8 +185,9 @@ def netlist():
             else:
                 flat[prefix + instance] = Device(model, mapped, float(values["w"]), float(values.get("l", 0)))
 
-    walk("integ2", "", {port: port for port in found["integ2"]["ports"]})
-    return found["integ2"]["ports"], flat
+    walk(cell, "", {port: port for port in found[cell]["ports"]})
+    units = [instance for instance, _, model, _ in found[cell]["parts"] if model == "gm_unit"]
+    return found[cell]["ports"], units, flat
 
 
 @dataclass
@@ -124,10 +201,10 @@ class Track:
 
 
 class Drawing:
-    def __init__(self, name, ports, devices):
+    def __init__(self, name, ports, units, devices):
         self.library = gdstk.Library(unit=1e-6, precision=1e-9)
         self.cell = self.library.new_cell(name)
-        self.ports, self.devices = ports, devices
+        self.ports, self.units, self.devices = ports, units, devices
         self.tracks, self.drawn = [], set()
         self.turn = None
 
@@ -257,31 +334,57 @@ class Drawing:
         device = self.devices[like]
         return (None, snap(device.w / split), device.l, supply, supply, supply)
 
-    def matched(self, unit, first, second, order):
-        names = {"A": f"{unit}.{first}", "B": f"{unit}.{second}"}
-        return [self.finger(names[letter], 2) for letter in order]
-
-    def side_by_side(self, first, second, supply):
-        """Both units' pairs of whole devices, each pair between dummies."""
-        spare = self.dummy(f"xfrom2.{first}", 1, supply)
-        return [spare, self.finger(f"xfrom2.{first}"), self.finger(f"xfrom2.{second}"), spare,
-                self.finger(f"xfrom4.{first}"), self.finger(f"xfrom4.{second}"), spare]
+    def interleaved(self, first, second, order, split=1, supply="vss", middle=()):
+        """Every unit's devices first and second in order across the units, middle at the row's centre and
+        a dummy at each end."""
+        names = {"A": first, "B": second}
+        fingers = [self.finger(f"{self.units[unit]}.{names[letter]}", split)
+                   for unit, letter in interleave(order, len(self.units))]
+        half = len(fingers) // 2
+        spare = self.dummy(f"{self.units[0]}.{first}", split, supply)
+        return [spare, *fingers[:half], *middle, *fingers[half:], spare]
 
     # resistors
 
     def resistors(self, bottom):
-        """Both units' degeneration as straight res_high_po segments, one band, joined in metal at both ends.
-        Returns the band's top."""
-        segments = []
-        for unit in ("xfrom2", "xfrom4"):
-            first, second = self.device(f"{unit}.xdegen1"), self.device(f"{unit}.xdegen2")
-            segments.append((unit, first, second))
-        width, length = segments[0][1].w, segments[0][1].l
+        """Every unit's degeneration as straight res_high_po segments in one band, RESISTOR_ORDER interleaved
+        across the units. A resistor's segments are joined in series through met2 lanes outside the heads,
+        alternately right and left, and its two ends leave on the left in met1. Returns the band's top."""
+        places = interleave(RESISTOR_ORDER, len(self.units))
+        names = {"A": "xdegen1", "B": "xdegen2"}
+        resistors = {(unit, letter): self.device(f"{self.units[unit]}.{names[letter]}")
+                     for unit, letter in places if unit is not None}
+        sizes = {(device.w, device.l) for device in resistors.values()}
+        if len(sizes) != 1:
+            raise SystemExit(f"the degeneration resistors differ in size: {sorted(sizes)}")
+        (width, length), = sizes
         pieces = RESISTOR_ORDER.count("A")
         body = snap((length - JOINT_UM * (pieces - 1)) / pieces)
-        left_end, right_end = 6.0, 6.0 + body
-        count = len(RESISTOR_ORDER) * len(segments)
-        ring = (left_end - 4.6, bottom, right_end + 4.6, bottom + 1.6 + SEGMENT_PITCH * (count - 1) + width + 1.6)
+
+        # joints, each side's packed into as few lanes as their spans allow
+        chains = {}
+        for index, place in enumerate(places):
+            chains.setdefault(place, []).append(index)
+        joints = {1: [], -1: []}
+        for key, chain in chains.items():
+            if key[0] is not None:
+                for k, (one, other) in enumerate(zip(chain, chain[1:])):
+                    joints[1 if k % 2 == 0 else -1].append((one, other))
+        lanes = {}
+        for side, spans in joints.items():
+            ends = []
+            for one, other in sorted(spans):
+                lane = next((k for k, end in enumerate(ends) if end < one), len(ends))
+                if lane == len(ends):
+                    ends.append(other)
+                ends[lane] = other
+                lanes[one, other] = lane
+            joints[side] = len(ends)
+        margins = {side: max(4.6, 2.5 + LANE_PITCH * count + 0.6) for side, count in joints.items()}
+        left_end = snap(1.4 + margins[-1])
+        right_end = left_end + body
+        count = len(places)
+        ring = (left_end - margins[-1], bottom, right_end + margins[1], bottom + 1.6 + SEGMENT_PITCH * (count - 1) + width + 1.6)
         first_y = bottom + 1.6 + width / 2
 
         # ring, tied on its lower left corner
@@ -318,42 +421,31 @@ class Drawing:
         self.box("psdm", poly_low - 0.11, first_y - width / 2 - 0.11, poly_high + 0.11, y + width / 2 + 0.11)
         self.box("rpm", poly_low - 0.2, first_y - width / 2 - 0.46, poly_high + 0.2, y + width / 2 + 0.46)
 
-        # series joints and terminals, segment by segment of each unit's pattern
-        for number, (unit, first, second) in enumerate(segments):
-            base = number * len(RESISTOR_ORDER)
-            places = {letter: [base + k for k, other in enumerate(RESISTOR_ORDER) if other == letter] for letter in "AB-"}
-            for dummy in places["-"]:
-                (xl, y), (xr, _) = heads[dummy, -1], heads[dummy, 1]
-                self.box("met1", xl - 0.145, y - 0.145, xr + 0.145, y + 0.145)
-                self.via1(xl, y)
-                self.tracks.append(Track("vss", "met2", y, xl - 0.16, xl + 0.16))
-            for letter, device, metal in (("A", first, "met1"), ("B", second, "met2")):
-                chain = places[letter]
-                start, finish = device.nets[0], device.nets[1]
-                self.terminal(heads[chain[0], -1], start)
-                # the chain starts and ends on the left, so its joints alternate right, left, right
-                for k, (one, other) in enumerate(zip(chain, chain[1:])):
-                    side = 1 if k % 2 == 0 else -1
-                    offset = (0.9 if metal == "met1" else 1.9) * side
-                    self.joint(heads[one, side], heads[other, side], offset, metal)
-                self.terminal(heads[chain[-1], -1], finish)
+        # dummies shorted and on vss, then each resistor's terminals and joints
+        for key, chain in chains.items():
+            if key[0] is None:
+                for index in chain:
+                    (xl, y), (xr, _) = heads[index, -1], heads[index, 1]
+                    self.box("met1", xl - 0.145, y - 0.145, xr + 0.145, y + 0.145)
+                    self.tracks.append(Track("vss", "met1", y, xl - 0.16, xl))
+                continue
+            start, finish = resistors[key].nets[:2]
+            for index, net in ((chain[0], start), (chain[-1], finish)):
+                x, y = heads[index, -1]
+                self.tracks.append(Track(net, "met1", y, x - 0.16, x))
+            for k, (one, other) in enumerate(zip(chain, chain[1:])):
+                side = 1 if k % 2 == 0 else -1
+                end = right_end if side > 0 else left_end
+                self.joint(heads[one, side], heads[other, side], end + side * (2.5 + LANE_PITCH * lanes[one, other]))
         return ring[3]
 
-    def terminal(self, head, net):
-        x, y = head
-        self.via1(x, y)
-        self.tracks.append(Track(net, "met2", y, x - 0.16, x + 0.16))
-
-    def joint(self, one, other, offset, metal):
+    def joint(self, one, other, lane):
+        """Two heads joined through met1 stubs to a met2 lane at x = lane."""
         (x, y_one), (_, y_other) = one, other
-        far = x + offset
-        half = 0.145 if metal == "met1" else 0.15
-        reach = 0.2 if metal == "met2" else half
         for y in (y_one, y_other):
-            self.box(metal, min(x, far) - (half if far < x else reach), y - half, max(x, far) + (reach if far < x else half), y + half)
-            if metal == "met2":
-                self.via1(x, y)
-        self.box(metal, far - half, y_one - half, far + half, y_other + half)
+            self.box("met1", min(x, lane) - 0.16, y - 0.16, max(x, lane) + 0.16, y + 0.16)
+            self.via1(lane, y)
+        self.box("met2", lane - 0.15, y_one - 0.2, lane + 0.15, y_other + 0.2)
 
     # capacitors
 
@@ -387,15 +479,14 @@ class Drawing:
         self.box("psdm", left - 0.125, tie - 0.535, left + w + 0.125, bottom - 0.15)
         self.cuts("licon", left + 0.05, tie - 0.29, left + w - 0.05, tie - 0.12, 0.17, 0.17)
         self.box("li", x - 0.165, tie - 0.29, x + 0.165, bottom + 0.23)
-        return (left - 0.32, bottom + 0.22), (x, bottom)
+        return (left - 0.32, bottom + 0.145 + l / 2), (x, bottom)
 
     def trim_array(self, bottom):
-        """cap_c2's units from CAP_MAP. Each unit's switch sits in the gap left of its plate, under a met3
-        island that its top plate reaches in met4, so an off unit floats only its top plate and that short
-        path. The bottom plates reach stripes in the gaps between rows, p and n in turn, each shared by the
+        """The trim units, placed by the map for their count a side. Each unit's switch sits in the gap left
+        of its plate, under a met3 island that its top plate reaches in met4, so an off unit floats only its
+        top plate and that short path. The bottom plates reach stripes in the gaps between rows, p and n in turn, each shared by the
         rows on both sides of it. The gap below a row carries that row's gate lines and vss, well away from
         the islands. Returns the array's top."""
-        rows = [line.split() for line in CAP_MAP.strip().splitlines()][::-1]
         groups, switches = {}, {}
         for name, device in self.devices.items():
             found = re.fullmatch(r"xcap\.xc(\d)([pn])\d+", name)
@@ -403,12 +494,16 @@ class Drawing:
                 groups.setdefault((int(found[1]), found[2]), []).append(name)
             elif name.startswith("xcap.") and "nfet" in device.model:
                 switches.setdefault(device.nets[0], []).append(name)
+        total = sum(len(names) for (_, kind), names in groups.items() if kind == "p")
+        lsb = len(groups[0, "p"])
+        if total not in CAP_MAPS or any(len(names) != lsb << bit for (bit, _), names in groups.items()):
+            raise SystemExit(f"no trim map for {total} units a side in binary bits of {lsb}")
+        try:
+            rows = cap_map_rows(CAP_MAPS[total], lsb, len({bit for bit, _ in groups}))
+        except ValueError as error:
+            raise SystemExit(str(error))
         side = snap(self.devices[groups[0, "p"][0]].w)
         height = snap(side + 0.28)
-        letters = {(bit, kind): (chr(65 + bit) if kind == "p" else chr(97 + bit)) for bit, kind in groups}
-        for key, names in groups.items():
-            if sum(line.count(letters[key]) for line in rows) != len(names):
-                raise SystemExit(f"CAP_MAP holds {letters[key]} a different number of times from the {len(names)} units of bit {key[0]}, side {key[1]}")
 
         # every gap is sized for the most gate lines any row needs, and its stripe keeps clear of both rows
         lines = max(len({letter.lower() for letter in line if letter != "."}) for line in rows) + 1
@@ -429,8 +524,10 @@ class Drawing:
                 middle = snap((left + right) / 2)
                 self.mim(x0, y0, side)
                 if letter == ".":
-                    # a dummy with both plates on vss, joined through a via3 beside its top plate
-                    outward = -1 if c == 0 else 1
+                    # A dummy has both plates on vss, joined through a via3 beside its top plate. Its tie
+                    # takes the gap on its left, free because a dummy has no switch, except at the row's
+                    # right end, because the gap on its right holds the next unit's island.
+                    outward = 1 if c == len(line) - 1 else -1
                     edge = x0 if outward < 0 else x0 + side + 0.28
                     self.box("met3", edge, y0, edge + outward * 1.2, y0 + height)
                     pad = y0 + height / 2
@@ -486,11 +583,13 @@ class Drawing:
         return top
 
     def fixed_row(self, bottom):
-        """The cmfb's feedforward capacitors and the fixed halves of cap_c2, turned opposite ways. Each is
+        """The cmfb's feedforward capacitors and the fixed halves of the array, turned opposite ways. Each is
         reached by two met4 strips, on its top plate's left end and on its bottom plate's, in lanes chosen
-        so that a strip crosses as little of another plate as it can."""
+        so that a strip crosses as little of another plate as it can: the fixed halves' lanes lie above
+        the feedforward capacitors."""
         names = ["xcmfb.xfeedp", "xcmfb.xfeedn", "xcap.xcfixp", "xcap.xcfixn"]
-        lanes = iter([1.2, 3.3, 5.4, 7.5, 11.0, 15.0, 19.0, 23.0])
+        step = min(4.0, (min(self.devices[name].w for name in names[2:]) - 12.0) / 3)
+        lanes = iter([1.2, 3.3, 5.4, 7.5] + [11.0 + step * k for k in range(4)])
         x = 2.0
         for name in names:
             device = self.device(name)
@@ -557,30 +656,23 @@ class Drawing:
                     self.via3(spine, track.y)
 
 
-def draw(path):
-    ports, devices = netlist()
-    d = Drawing("integ2", ports, devices)
-    a, b = "xfrom2", "xfrom4"
+def draw(cell, path):
+    ports, units, devices = netlist(cell)
+    d = Drawing(cell, ports, units, devices)
 
     # degeneration
     y = d.resistors(0.0) + 1.0
 
-    # tails, the units' interleaved
-    spare = d.dummy(f"{a}.xtail1")
-    y, _ = d.row(y, [spare, d.finger(f"{a}.xtail1"), d.finger(f"{b}.xtail1"), d.finger(f"{b}.xtail2"),
-                     d.finger(f"{a}.xtail2"), spare], "n")
-
-    # input pairs and nmos cascodes
-    for first, second, order in (("xpair1", "xpair2", PAIR_ORDER), ("xncas1", "xncas2", CASCODE_ORDER)):
-        spare = d.dummy(f"{a}.{first}", 2)
-        y, _ = d.row(y, [spare, *d.matched(a, first, second, order), spare, *d.matched(b, first, second, order), spare],
-                     "n", lvt=True)
+    # tails, input pairs and nmos cascodes
+    y, _ = d.row(y, d.interleaved("xtail1", "xtail2", SIDE_ORDER), "n")
+    y, _ = d.row(y, d.interleaved("xpair1", "xpair2", PAIR_ORDER, 2), "n", lvt=True)
+    y, _ = d.row(y, d.interleaved("xncas1", "xncas2", CASCODE_ORDER, 2), "n", lvt=True)
 
     # pmos cascodes, loads and the cmfb's diodes, in one well
     well = y + 0.7
-    y, width = d.row(well + 0.3, d.side_by_side("xpcas1", "xpcas2", "vdd"), "p")
-    y, other = d.row(y, [*d.side_by_side("xload1", "xload2", "vdd"), d.finger("xcmfb.xdiode1"), d.finger("xcmfb.xdiode2"),
-                         d.dummy("xcmfb.xdiode1", 1, "vdd")], "p")
+    y, width = d.row(well + 0.3, d.interleaved("xpcas1", "xpcas2", SIDE_ORDER, supply="vdd"), "p")
+    diodes = [d.finger("xcmfb.xdiode1"), d.finger("xcmfb.xdiode2")]
+    y, other = d.row(y, d.interleaved("xload1", "xload2", SIDE_ORDER, supply="vdd", middle=diodes), "p")
     d.box("nwell", -0.6, well, max(width, other) + 0.6, y)
 
     # cmfb
@@ -605,4 +697,7 @@ def draw(path):
 
 
 if __name__ == "__main__":
-    draw(Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/gds/integ2.gds")
+    if len(sys.argv) not in (2, 3):
+        raise SystemExit("usage: integrator.py CELL [GDS]")
+    name = sys.argv[1]
+    draw(name, Path(sys.argv[2]) if len(sys.argv) == 3 else ROOT / f"build/gds/{name}.gds")
