@@ -231,16 +231,35 @@ because the constant-gm bias makes Gm track 1/R while the MIM capacitors barely 
 Layout, area and supply current
 -------------------------------
 
-integ2 is drawn (layout/integ2.py) and extracted. Its cell is 156.9 by 268.1 um (42,077 um2) and
-passes DRC and LVS in ``signoff run signoff/integ2.toml``. integ1, integ3, the bias, negres, the
+The three integrators are drawn (layout/integrator.py) and extracted, and each passes DRC and LVS in
+its own ``signoff run signoff/integN.toml``. Together they take 113,154 um2. The bias, negres, the
 comparator, the gates and the test-mode loss are not drawn yet, so the filter's area is not known
-from a layout. The counter is placed and routed by the stock OpenROAD flow on sky130_fd_sc_hd
+from a layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Area
+   * - integ1
+     - 186.7 by 216.7 um
+     - 40,454 um2
+   * - integ2
+     - 158.7 by 266.5 um
+     - 42,298 um2
+   * - integ3
+     - 165.5 by 183.7 um
+     - 30,402 um2
+
+The counter is placed and routed by the stock OpenROAD flow on sky130_fd_sc_hd
 (``make flow``): 324 cells, 43 of them flip-flops, on a die of 75.84 by 75.84 um, with its timing and
 violations listed under Electrical characteristics (doc/counter.rst has the detail).
 
-.. figure:: integ2_layout.png
+.. figure:: integrators_layout.png
 
-   integ2 as drawn.
+   integ1, integ2 and integ3 from the left, as layout/integrator.py draws them (rendered by
+   doc/layout_picture.py).
 
 .. figure:: counter_layout.png
 

@@ -187,3 +187,69 @@ which still damps the loop at f_osc with about 0.8 uS. After 300 us the loop the
 no M, so the damping now lasts 600 us and the nudge comes at 610 us. Growth then gave M in every one of
 the 20 samples (1.60 to 1.80, ``signoff sim signoff/filter.toml growth --corner tt --samples 20 --seed 2``),
 and with the tail held off M read 0.22, 0.99 and -0.41 at tt, ss_cold and ff_hot.
+
+Split pfet loads in the drawn integrators
+-----------------------------------------
+
+integ2 was first drawn with its pfet loads and cascodes split into half-width fingers, so that each
+pair could be common-centroid. pfet_01v8's model bins break at W = 0.55, 1.0 and 3.0 um, so a
+0.625 um half of the 1.25 um load fell into another bin than the schematic's device and the cmfb's
+whole diodes, and the output common mode moved 0.1 V in the integrator bench on the extraction. The
+loads were then left whole and side by side, which gave up the common centroid.
+
+Every pfet is now one device of the schematic's width. In each row the two sides of every unit are
+mirrored about the row's centre (A1 B1 B2 A2 for two units), the load row holds the cmfb's two diodes
+at its centre, and dummies of the same width end each row, so every unit's pair and the diodes share
+the row's centroid. A known-answer test finds every diffusion in the n-well of the three drawn cells
+1.25 or 2.0 um tall. On the extractions, the integrator benches put the output common mode 2.1 to
+6.5 mV below vcm at tt, ss_cold and ff_hot in all three cells.
+
+Gate stubs of the lengthened trim switches
+------------------------------------------
+
+When the trim switches went from 0.15 to 0.18 um, the layout script still ended each switch's gate
+stub where a 0.15 um gate's contact begins, 15 nm short of the new one. All 60 switches of integ2
+then failed met1 spacing and minimum area, LVS found the trim lines without their gates, and with
+those gates floating the integrator bench read a phase error of 9.7 deg at ff_hot. The stub now ends
+at the contact placed from the switch's own length.
+
+Joints of interleaved degeneration segments
+-------------------------------------------
+
+Once the units' resistor segments are interleaved, the segments of one resistor are no longer
+neighbours, and the joints of different resistors overlap in height, so the one met1 and one met2
+lane a side of the first band would short them. Each side's joints now take met2 lanes, as many as
+overlapping joints need (eight a side for integ1's four units), and both ends of each resistor leave
+on the left in met1 under the lanes. The first drawing of these lanes put their vias in 0.29 um met1,
+which failed via.5a (0.085 um enclosure on two adjacent edges). The stubs are now 0.32 um wide.
+
+Wiring of the three drawn nodes
+-------------------------------
+
+Once integ1 and integ3 were drawn, their extractions added capacitance across the outputs that their
+arrays, typed for the schematic, did not give up. At 20 kHz and typical, with every input on vcm and
+the common-mode loop closed, each extraction exceeded its schematic, whose array keeps the whole fixed
+capacitor, by the amounts below, flat over
+the code within 4 fF (figures from the redrawn cells). The fixed capacitor of each array is now that
+much smaller, and after the arrays were retyped and redrawn each extraction lies within 0.01 % of its
+schematic at code 8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Added at codes 0, 8 and 15
+     - Wiring capacitors across the pair
+     - From outp and from outn to vss
+   * - integ1 (C1)
+     - 111.4, 110.4 and 109.6 fF
+     - 36.1 fF
+     - 117.7 and 104.2 fF
+   * - integ2 (C2)
+     - 188.8, 186.7 and 184.9 fF
+     - 65.4 fF
+     - 199.9 and 178.0 fF
+   * - integ3 (C3)
+     - 103.9, 102.8 and 102.1 fF
+     - 34.3 fF
+     - 112.0 and 97.5 fF

@@ -16,10 +16,14 @@ UNIT_FARAD = 2 * prototype.TRIM_LSB * prototype.C1_FARAD    # one branch unit, s
 SWITCH_LENGTH_UM = 0.18
 SWITCH_WIDTH_UM = 0.42
 
-# the fixed capacitor is trimmed so that the typical corner lands on code 6.
-# integ2 is drawn, and its extraction adds 190 fF across the pair at every code (bottom plates to the
-# substrate, the plates facing each other, the wiring), so its fixed part is that much smaller.
-FIXED_SCALE = {1: 0.986, 2: 0.952, 3: 0.986}
+# the fixed capacitor is trimmed so that the typical corner lands on code 6
+TYPICAL_SCALE = 0.986
+# Every integrator is drawn, and its extraction adds this much across the pair at every code (bottom
+# plates to the substrate, the plates facing each other, the wiring), so its fixed part is that much
+# smaller. Each is the extraction less the schematic at code 8, at 20 kHz and typical (make wiring).
+WIRING_FARAD = {1: 110.0e-15, 2: 186.9e-15, 3: 103.0e-15}
+FIXED_SCALE = {node: TYPICAL_SCALE - WIRING_FARAD[node] / fixed
+               for node, fixed in enumerate(prototype.design().c_fixed, 1)}
 FOLDER = Path(__file__).resolve().parent.parent / "spice"
 
 
@@ -40,9 +44,10 @@ def switch(name, drain, gate, width):
             f"ad={diffusion:.4g} as={diffusion:.4g} pd={2 * (width + 0.29):.4g} ps={2 * (width + 0.29):.4g}")
 
 
-def netlist(node):
+def netlist(node, scale=None):
+    """cap_cN, its fixed part at FIXED_SCALE or at scale."""
     design = prototype.design()
-    fixed = design.c_fixed[node - 1] * FIXED_SCALE[node]
+    fixed = design.c_fixed[node - 1] * (FIXED_SCALE[node] if scale is None else scale)
     units = round(design.c_lsb[node - 1] * 2 / UNIT_FARAD)
     unit_side = square_side(UNIT_FARAD)
     half_side = square_side(fixed / 2)

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ladder import prototype, trim
+from ladder import caparray, prototype, trim
 
 CASES = Path(__file__).resolve().parent / "cases"
 SMALL_ARRAY = CASES / "spice/cap_c1.spice"
@@ -210,7 +210,8 @@ def test_netlisted_array():
     steps = [trim.array_capacitance(NETLIST, code + 1) - trim.array_capacitance(NETLIST, code) for code in range(15)]
     assert min(steps) > 0
     assert trim.array_capacitance(NETLIST, 8) - trim.array_capacitance(NETLIST, 7) == near(lsb, 0.02)
-    assert lowest == near(prototype.TRIM_FIXED * prototype.C1_FARAD, 0.05)
+    # the extraction's wiring across the pair stands in for part of the fixed capacitor
+    assert lowest + caparray.WIRING_FARAD[1] == near(prototype.TRIM_FIXED * prototype.C1_FARAD, 0.05)
 
 
 def test_array_reads_the_switch_order(tmp_path):
