@@ -232,7 +232,7 @@ Layout, area and supply current
 -------------------------------
 
 The three integrators are drawn (layout/integrator.py) and extracted, and each passes DRC and LVS in
-its own ``signoff run signoff/integN.toml``. Together they take 113,154 um2. The bias, negres, the
+its own ``signoff run signoff/integN.toml``. Together they take 113,153 um2. The bias, negres, the
 comparator, the gates and the test-mode loss are not drawn yet, so the filter's area is not known
 from a layout.
 
@@ -243,8 +243,8 @@ from a layout.
      - Size
      - Area
    * - integ1
-     - 186.7 by 216.7 um
-     - 40,454 um2
+     - 186.7 by 216.6 um
+     - 40,453 um2
    * - integ2
      - 158.7 by 266.5 um
      - 42,298 um2

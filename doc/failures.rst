@@ -228,11 +228,10 @@ Wiring of the three drawn nodes
 
 Once integ1 and integ3 were drawn, their extractions added capacitance across the outputs that their
 arrays, typed for the schematic, did not give up. At 20 kHz and typical, with every input on vcm and
-the common-mode loop closed, each extraction exceeded its schematic, whose array keeps the whole fixed
-capacitor, by the amounts below, flat over
-the code within 4 fF (figures from the redrawn cells). The fixed capacitor of each array is now that
-much smaller, and after the arrays were retyped and redrawn each extraction lies within 0.01 % of its
-schematic at code 8.
+the common-mode loop closed, each extraction exceeded its schematic, whose array keeps the whole
+fixed capacitor, by the amounts below, flat over the code within 4 fF (figures from the redrawn
+cells). The fixed capacitor of each array is now that much smaller, and after the arrays were
+retyped and redrawn each extraction lies within 0.02 % of its schematic at code 8.
 
 .. list-table::
    :header-rows: 1
@@ -242,14 +241,14 @@ schematic at code 8.
      - Wiring capacitors across the pair
      - From outp and from outn to vss
    * - integ1 (C1)
-     - 111.4, 110.4 and 109.6 fF
+     - 110.7, 109.7 and 109.0 fF
      - 36.1 fF
      - 117.7 and 104.2 fF
    * - integ2 (C2)
-     - 188.8, 186.7 and 184.9 fF
+     - 188.6, 186.5 and 184.7 fF
      - 65.4 fF
      - 199.9 and 178.0 fF
    * - integ3 (C3)
-     - 103.9, 102.8 and 102.1 fF
+     - 103.7, 102.6 and 101.9 fF
      - 34.3 fF
      - 112.0 and 97.5 fF

@@ -21,7 +21,7 @@ TYPICAL_SCALE = 0.986
 # Every integrator is drawn, and its extraction adds this much across the pair at every code (bottom
 # plates to the substrate, the plates facing each other, the wiring), so its fixed part is that much
 # smaller. Each is the extraction less the schematic at code 8, at 20 kHz and typical (make wiring).
-WIRING_FARAD = {1: 110.0e-15, 2: 186.9e-15, 3: 103.0e-15}
+WIRING_FARAD = {1: 110.4e-15, 2: 186.7e-15, 3: 102.8e-15}
 FIXED_SCALE = {node: TYPICAL_SCALE - WIRING_FARAD[node] / fixed
                for node, fixed in enumerate(prototype.design().c_fixed, 1)}
 FOLDER = Path(__file__).resolve().parent.parent / "spice"

@@ -140,8 +140,8 @@ that failed stands in `signoff/pending` with its reason.
 ## Layout
 
 The three integrators are drawn by one gdstk script (layout/integrator.py, `make layout`), which
-reads every device from the netlists. Every row of transistors and the band of degeneration resistors
-interleave the units of the cell, so all its units share one centroid. The input pairs and nmos
+reads every device from the netlists. The units' tails, input pairs, cascodes, loads and degeneration
+resistors are interleaved, so all units of a cell share one centroid. The input pairs and nmos
 cascodes are split into ABBA fingers, while the pfet loads and cascodes and the cmfb's diodes stay
 whole devices of the schematic's width, mirrored about the row's centre. The trim units sit in a
 common-centroid map, each with its own switch beside it. Each cell passes DRC, LVS and its own phase
@@ -150,7 +150,7 @@ benches simulate integ2's extraction with integ1 and integ3 from their schematic
 
 | Cell | Size | Area | Wiring across the outputs |
 |---|---|---|---|
-| integ1 | 186.7 by 216.7 um | 40,454 um2 | 110 fF |
+| integ1 | 186.7 by 216.6 um | 40,453 um2 | 110 fF |
 | integ2 | 158.7 by 266.5 um | 42,298 um2 | 187 fF |
 | integ3 | 165.5 by 183.7 um | 30,402 um2 | 103 fF |
 
