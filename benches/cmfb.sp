@@ -1,6 +1,4 @@
 * common-mode loop gain of each integrator at trim codes 0 and 15
-.include spice/integ1.spice
-.include spice/integ3.spice
 .include spice/orchard_ladder.spice
 .param vdd=1.8
 

@@ -12,14 +12,17 @@ import numpy as np
 from ladder import spice
 
 ROOT = spice.ROOT
-LEVELS = ["spice/integ1.spice", "spice/integ3.spice", "spice/orchard_ladder.spice"]
+LEVELS = ["spice/orchard_ladder.spice"]
+# the drawn integrators, each with the cells that its schematic holds
+DRAWN = {"integ1": {"gm_unit", "cmfb", "cap_c1"}, "integ2": {"gm_unit", "cmfb", "cap_c2"},
+         "integ3": {"gm_unit", "cmfb", "cap_c3"}}
 COUNTER = ROOT / "build/rtl/osc_counter_cosim.vvp"
 CLOCK_HZ = 1e6
 ENABLE_S = 60e-6
 TEST_STOP_S = 4e-3
 STEP_S = 0.2e-6
-# integ2 must come extracted and the calibration must match the netlist, except in runs outside
-# sign-off that take the schematic on purpose
+# the integrators must come extracted and the calibration must match the netlist, except in runs
+# outside sign-off that take the schematic on purpose
 SCHEMATIC_RUN = False
 GROWTH_START_S = 600e-6
 GROWTH_NUDGE_S = 610e-6
@@ -42,7 +45,7 @@ def head(title):
     """Title, the corner's models, the cells as signoff netlisted them, and the levels above them."""
     cells = spice.signoff_netlist()
     if not SCHEMATIC_RUN:
-        extracted_integ2(netlist_texts()[0])
+        extracted_integrators(netlist_texts()[0])
     levels = "".join(f'.include "{ROOT / level}"\n' for level in LEVELS)
     return f"* {title}\n{spice.signoff_header()}{cells}{levels}"
 
@@ -78,17 +81,18 @@ def check_calibration():
         raise spice.SimulationError("ladder/calibration.json was fitted on another netlist: run make calibrate")
 
 
-def extracted_integ2(netlist):
-    """integ2 must come as its extraction: one flat subcircuit holding the wiring capacitance."""
-    found = re.search(r"^\.subckt\s+integ2\b(.*?)^\.ends", netlist, re.M | re.S | re.I)
-    if not found:
-        raise spice.SimulationError("the netlist holds no integ2: its layout must be listed and extracted")
-    lines = [line.split() for line in found[1].lower().split("\n")[1:] if line.strip() and not line.startswith("*")]
-    children = {"gm_unit", "cmfb", "cap_c2"}
-    if any(words[0].startswith("x") and children & set(words) for words in lines):
-        raise spice.SimulationError("integ2 is its schematic, not its extracted layout")
-    if not any(words[0].startswith("c") for words in lines):
-        raise spice.SimulationError("integ2 holds no wiring capacitance: it is not an extraction")
+def extracted_integrators(netlist):
+    """Every drawn integrator must come as its extraction: one flat subcircuit holding the wiring
+    capacitance."""
+    for cell, children in DRAWN.items():
+        found = re.search(rf"^\.subckt\s+{cell}\b(.*?)^\.ends", netlist, re.M | re.S | re.I)
+        if not found:
+            raise spice.SimulationError(f"the netlist holds no {cell}: its layout must be listed and extracted")
+        lines = [line.split() for line in found[1].lower().split("\n")[1:] if line.strip() and not line.startswith("*")]
+        if any(words[0].startswith("x") and children & set(words) for words in lines):
+            raise spice.SimulationError(f"{cell} is its schematic, not its extracted layout")
+        if not any(words[0].startswith("c") for words in lines):
+            raise spice.SimulationError(f"{cell} holds no wiring capacitance: it is not an extraction")
 
 
 def fixture(code, test_enable_s=None, vdd_ac="", input_ac=True, input_wave="", supply_step_s=None):

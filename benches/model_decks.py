@@ -156,7 +156,9 @@ def _loads(state):
 
 
 def _line(instance, nets, model, settings):
-    return " ".join([instance] + ["0" if net == "vss" else net for net in nets] + [model] + settings)
+    """A part as a netlist line. A plain capacitor or resistor carries no model name."""
+    kind = [] if model in ("c", "r") else [model]
+    return " ".join([instance] + ["0" if net == "vss" else net for net in nets] + kind + settings)
 
 
 def _controls(code):

@@ -1,6 +1,4 @@
 * node gains, unit phase and state peaks
-.include spice/integ1.spice
-.include spice/integ3.spice
 .include spice/orchard_ladder.spice
 .param vdd=1.8
 

@@ -1,6 +1,4 @@
 * start-up from a 100 us supply ramp
-.include spice/integ1.spice
-.include spice/integ3.spice
 .include spice/orchard_ladder.spice
 .param vdd=1.8
 

@@ -3,6 +3,15 @@
 xbias nbias ncas pcas vcm vdd vss bias
 xinvert test_en test_enb vdd vss inverter
 
+* wire load estimates of the routes between the drawn integrators and to the test-mode parts, about
+* 0.09 ff/um of met3: v2 185 um, v3 280 um and v4 155 um a side
+cwire2p v2p vss 16f
+cwire2n v2n vss 16f
+cwire3p v3p vss 24f
+cwire3n v3n vss 24f
+cwire4p outp vss 13f
+cwire4n outn vss 13f
+
 * test mode moves the input, v2 termination and v4 feedback units onto vcm
 xgin1 inp in1p test_enb test_en vdd vss tgate
 xgin2 inn in1n test_enb test_en vdd vss tgate

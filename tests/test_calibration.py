@@ -57,15 +57,24 @@ def test_missing_netlist_fails(project, monkeypatch):
         common.check_calibration()
 
 
-@pytest.mark.parametrize("text, good", [
-    (NETLIST, True),
-    (".subckt integ2 a b\nxfrom2 a b c d gm_unit\nc0 a 0 1f\n.ends integ2\n", False),
-    (".subckt integ2 a b\nx0 a b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends integ2\n", False),
-    (".subckt integ3 a b\nc0 a 0 1f\n.ends integ3\n", False),
-])
-def test_integ2_must_be_extracted(text, good):
-    if good:
-        common.extracted_integ2(text)
-    else:
-        with pytest.raises(spice.SimulationError):
-            common.extracted_integ2(text)
+def extraction(cell, body="x0 outp v2p vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2\nc0 outp vss 1.5f\n"):
+    return f".subckt {cell} v2p v2n outp outn vdd vss\n{body}.ends {cell}\n"
+
+
+EXTRACTED = "".join(extraction(cell) for cell in ("integ1", "integ2", "integ3"))
+
+
+@pytest.mark.parametrize("cell", ["integ1", "integ2", "integ3"])
+@pytest.mark.parametrize("body", ["xfrom2 a b c d gm_unit\nc0 a 0 1f\n", "x0 a b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1\n",
+                                  "xcap a b t0 t1 t2 t3 vss cap_c{node}\nc0 a 0 1f\n"])
+def test_every_integrator_must_be_extracted(cell, body):
+    common.extracted_integrators(EXTRACTED)
+    text = EXTRACTED.replace(extraction(cell), extraction(cell, body.format(node=cell[-1])))
+    with pytest.raises(spice.SimulationError):
+        common.extracted_integrators(text)
+
+
+@pytest.mark.parametrize("cell", ["integ1", "integ2", "integ3"])
+def test_a_missing_integrator_fails(cell):
+    with pytest.raises(spice.SimulationError):
+        common.extracted_integrators(EXTRACTED.replace(extraction(cell), ""))

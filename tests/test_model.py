@@ -339,10 +339,17 @@ def test_the_self_test_loop_is_the_tau_2tau_pair():
 
 def test_each_node_deck_takes_the_top_levels_parts_on_it():
     names = {state: {part[0] for part in model_decks._loads(state)[0]} for state in ("V2", "V3", "V4")}
-    assert {"xneg", "xkick", "xkickbuffer", "xgterm1", "xgterm4", "xloss1", "xloss12", "xglossp", "xglossn"} <= names["V2"]
-    assert names["V3"] == {"xcmp"}
-    assert names["V4"] == {"xgfeed1", "xgfeed2", "xgfeed3", "xgfeed4"}
+    assert {"xneg", "xkick", "xkickbuffer", "xgterm1", "xgterm4", "xloss1", "xloss12", "xglossp", "xglossn",
+            "cwire2p", "cwire2n"} <= names["V2"]
+    assert names["V3"] == {"xcmp", "cwire3p", "cwire3n"}
+    assert names["V4"] == {"xgfeed1", "xgfeed2", "xgfeed3", "xgfeed4", "cwire4p", "cwire4n"}
     assert not names["V2"] & names["V4"]
+
+
+def test_plain_parts_take_no_model_name():
+    assert model_decks._line("cwire2p", ["v2p", "vss"], "c", ["16f"]) == "cwire2p v2p 0 16f"
+    assert model_decks._line("rload", ["a", "b"], "r", ["10k"]) == "rload a b 10k"
+    assert model_decks._line("xneg", ["v2p", "v2n", "vss"], "negres", []) == "xneg v2p v2n 0 negres"
 
 
 def test_a_wrongly_wired_unit_fails(monkeypatch):
