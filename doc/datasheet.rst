@@ -129,9 +129,9 @@ Electrical characteristics
 The characteristics are taken after trim, with the code found by the test procedure at each corner's
 own supply and temperature. The corners are tt (27 C, 1.80 V), ss_cold (ss, -40 C, 1.62 V, res and
 cap high) and ff_hot (ff, 85 C, 1.98 V, res and cap low). Mismatch rows add five fixed-seed samples at
-each corner, and supply rejection takes ten fixed-seed samples at tt. Noise is an estimate from
-``.noise``. Every block is simulated as transistors, with integ2 extracted from its layout and the
-other blocks from their schematics with estimated wire loads.
+each corner. HD3 is taken at tt only, and supply rejection over ten fixed-seed mismatch samples at tt
+alone. Noise is an estimate from ``.noise``. Every block is simulated as transistors, with integ2
+extracted from its layout and the other blocks from their schematics with estimated wire loads.
 
 .. include:: characteristics.rst
 
@@ -141,12 +141,12 @@ doc/crossings.rst, and the peak states with the devices' saturation margins in d
 .. figure:: response.png
 
    Trimmed magnitude response at the three corners with the mask (transistors, integ2 extracted,
-   the run named under Electrical characteristics).
+   the run named under Electrical characteristics), drawn by doc/plots.py.
 
 .. figure:: noise.png
 
-   Differential output noise density at the three corners, from ``.noise`` (same run). The shaded band
-   is the 100 Hz to 100 kHz integration range.
+   Differential output noise density at the three corners, from ``.noise`` (same run), drawn by
+   doc/plots.py. The shaded band is the 100 Hz to 100 kHz integration range.
 
 Test procedure
 --------------
@@ -208,7 +208,8 @@ Electrical characteristics. At a 20 MHz clock the count is twenty times larger a
 .. figure:: selftest.png
 
    Self-test at tt and code 8: V3 (differential) and osc_out from test_en's rising edge at 60 us until
-   done (transistors, integ2 extracted, the run named under Electrical characteristics).
+   done (transistors, integ2 extracted, the run named under Electrical characteristics), drawn by
+   doc/plots.py.
 
 Trim table
 ----------
@@ -226,7 +227,7 @@ because the constant-gm bias makes Gm track 1/R while the MIM capacitors barely 
 .. figure:: drift.png
 
    Edge drift from a single 27 C trim at each process corner: the model's curve and the transistors'
-   spot checks at -40 and 85 C.
+   spot checks at -40 and 85 C, from ``make drift``, drawn by doc/plots.py.
 
 Layout, area and supply current
 -------------------------------
@@ -240,11 +241,12 @@ violations listed under Electrical characteristics (doc/counter.rst has the deta
 
 .. figure:: integ2_layout.png
 
-   integ2 as drawn.
+   integ2 as drawn by layout/integ2.py (``make layout``), rendered by doc/layout_picture.py.
 
 .. figure:: counter_layout.png
 
-   osc_counter as routed on sky130_fd_sc_hd.
+   osc_counter as routed on sky130_fd_sc_hd by the OpenROAD flow (``make flow``), rendered by
+   doc/layout_picture.py.
 
 The supply current with the test mode off is listed under Electrical characteristics (typical only).
 In test mode negres and the comparator add their own current, which the self-test benches do not

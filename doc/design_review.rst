@@ -66,7 +66,7 @@ fixed-seed mismatch and mutated its measurement code.
      - A kick capacitor on a node at vdd couples the supply into V2.
      - low
      - The kick capacitor is driven by test_en alone.
-     - Bench psrr over its ten samples.
+     - Bench psrr over its ten mismatch samples at tt.
    * - R8
      - The trim range misses the passive crossings.
      - high
@@ -138,9 +138,8 @@ fixed-seed mismatch and mutated its measurement code.
      - medium
      - Relative tolerances with no absolute part, known answers that such slips break, and a raise on
        every garbled input (flat or NaN V3, NaN or negative C(k) or f_osc, noise in place of a tone).
-     - tests/. 1171 single mutations of ladder/measure.py and ladder/trim.py were run against them and
-       1052 were caught. The 119 left are equivalent, below the tolerance of a test, thresholds with
-       no single right value, or guards shadowed by a later check.
+     - The known-answer tests in tests/. No record of a mutation run against them is kept in the
+       project.
    * - V6
      - The common-mode margin read the first unity crossing only.
      - low
@@ -152,7 +151,8 @@ fixed-seed mismatch and mutated its measurement code.
      - ``make calibrate`` fits them through signoff on the netlist that the acceptance benches
        simulate, with the extracted integ2, and records its SHA-256. Every bench that trims refuses a
        calibration fitted on another netlist.
-     - Benches trimmed, hd3 and psrr at every corner, and tests/test_calibration.py.
+     - Bench trimmed at every corner and mismatch sample, bench hd3 at tt, bench psrr over its ten
+       mismatch samples at tt, and tests/test_calibration.py.
    * - V8
      - The kick capacitor was driven from the test_en pin, which reached the output at about -47 dB near
        25 kHz in normal mode.

@@ -2,15 +2,17 @@
 build/gds/integ2.gds (make layout), or the counter as routed by the OpenROAD flow (make flow)."""
 
 import os
+import struct
 import sys
+import zlib
 from pathlib import Path
-
-import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
 PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 # the counter shows poly, li1 and met1 to met5 with their contacts and vias
 ROUTING = {(layer, datatype) for layer in range(66, 73) for datatype in (20, 44)}
+GENERATOR = "doc/layout_picture.py"
+PNG_SIGNATURE = b"\x89PNG\r\n\x1a\n"
 PICTURES = {
     "integ2": (ROOT / "build/gds/integ2.gds", ROOT / "doc/integ2_layout.png", 520, 2.0, True, None),
     "counter": (ROOT / "build/flow/results/sky130hd/osc_counter/base/6_final.gds", ROOT / "doc/counter_layout.png",
@@ -18,7 +20,25 @@ PICTURES = {
 }
 
 
+def text_chunk(keyword, text):
+    data = keyword.encode("latin-1") + b"\0" + text.encode("latin-1")
+    return struct.pack(">I", len(data)) + b"tEXt" + data + struct.pack(">I", zlib.crc32(b"tEXt" + data))
+
+
+def label(png, entries):
+    """Adds tEXt chunks to a PNG, right after its header chunk."""
+    image = Path(png).read_bytes()
+    if image[:8] != PNG_SIGNATURE or image[12:16] != b"IHDR":
+        raise SystemExit(f"{png} is not a PNG")
+    end = 8 + 12 + struct.unpack(">I", image[8:12])[0]
+    chunks = b"".join(text_chunk(keyword, text) for keyword, text in entries.items())
+    Path(png).write_bytes(image[:end] + chunks + image[end:])
+
+
 def render(gds, png, width, margin, texts, shown):
+    # the klayout module is only in $PYTHON_EXE
+    import klayout.lay as lay
+
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -38,6 +58,7 @@ def render(gds, png, width, margin, texts, shown):
     view.resize(width, height)
     view.zoom_box(box)
     view.save_image(str(png), width, height)
+    label(png, {"Software": GENERATOR, "Source": str(Path(gds).relative_to(ROOT))})
 
 
 if __name__ == "__main__":

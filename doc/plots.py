@@ -1,5 +1,5 @@
 """Draws the datasheet's curves (doc/*.png) from the run folders that signoff and make drift leave in
-build/. Run it with `make plots` after `make check` and `make drift`."""
+build/. Run it with `make datasheet` after `make check` and `make drift`."""
 
 import json
 import sys
@@ -22,6 +22,7 @@ CORNERS = {"tt": "tt, 27 C, 1.80 V", "ss_cold": "ss, -40 C, 1.62 V", "ff_hot": "
 PROCESSES = {"tt": "tt, 1.80 V", "ss_cold": "ss, 1.62 V, passives high", "ff_hot": "ff, 1.98 V, passives low"}
 SIZE = (6.4, 3.6)
 DPI = 90
+GENERATOR = "doc/plots.py"
 
 
 def figure():
@@ -30,9 +31,11 @@ def figure():
     return fig, axes
 
 
-def save(fig, name):
+def save(fig, name, source):
+    # the png's text chunks name this script and the run it was drawn from
     fig.tight_layout()
-    fig.savefig(ROOT / "doc" / name, dpi=DPI)
+    fig.savefig(ROOT / "doc" / name, dpi=DPI,
+                metadata={"Software": GENERATOR, "Source": str(Path(source).relative_to(ROOT))})
     plt.close(fig)
 
 
@@ -60,7 +63,7 @@ def response():
     inset.set_ylim(-2, 0.5)
     inset.grid(True, which="both", alpha=0.3)
     inset.tick_params(labelsize=7)
-    save(fig, "response.png")
+    save(fig, "response.png", RUN)
 
 
 def noise():
@@ -73,7 +76,7 @@ def noise():
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("output noise (nV/rtHz, differential)")
     axes.legend(loc="lower left", fontsize=8)
-    save(fig, "noise.png")
+    save(fig, "noise.png", RUN)
 
 
 def selftest():
@@ -89,7 +92,7 @@ def selftest():
     right.set_ylim(-0.2, 6)
     axes.set_ylim(-1.05 * np.max(np.abs(v3)), 1.6 * np.max(np.abs(v3)))
     axes.set_xlim(0, time[-1])
-    save(fig, "selftest.png")
+    save(fig, "selftest.png", RUN / "tt/test_mode")
 
 
 def drift():
@@ -103,7 +106,7 @@ def drift():
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("edge drift from the 27 C trim (%)")
     axes.legend(fontsize=8)
-    save(fig, "drift.png")
+    save(fig, "drift.png", DRIFT)
 
 
 def main():

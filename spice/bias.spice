@@ -76,7 +76,8 @@ xreplica_sink pcas nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 a
 
 * start-up
 * the sense node is pulled up while ncas is low and pulled down once nbias is up. once started the
-* pull-up sees a vsg of at most 0.72 v and the kick devices see 0 v, so neither draws current.
+* pull-up sees a vsg of at most 0.77 v over the corners and crossings (ff, -40 c, 1.98 v, res and cap
+* low), where it passes 0.2 na, and the kick devices see under 1 mv.
 xsense_up sense ncas vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * a tail sink copy, 250 na against the pull-up's leakage
 xsense_down sense nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -12,7 +12,7 @@ xtail2 stage nbias foot vss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.2
 xswitch foot en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * mirror load
-* eight units a side of 1 um x 1 um: gm/id 18 at l 1 (pfet_01v8 tt, vds 0.6), 5 na/um, gm/gds 535
+* eight units a side of 1 um x 1 um: 6.8 na/um at the tt operating point, gm/id 17.8, gm/gds 650
 xload1 diode diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xload2 diode diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xload3 diode diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,6 +1,6 @@
 .subckt inverter a y vdd vss
 
-* minimum width, drives sixteen transmission gates and the kick buffer
+* minimum width, drives fourteen transmission gates and the kick buffer
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends inverter

@@ -31,10 +31,10 @@ The figures below are from one `signoff run signoff/filter.toml` (signoff 1.6c, 
 `make check` ran it in CI on a clean clone, which ended in SIGNOFF PASS for both configurations. Every
 analog bench simulated integ2 as extracted from its layout, with every other block as transistors from
 its schematic (integ1, integ3 and the top level with estimated wire loads), although signoff's table
-labels these rows "on the schematic". Each corner (tt, ss_cold, ff_hot) and each of
-its five fixed-seed mismatch samples is taken after its own self-test trim, and supply rejection over
-ten fixed-seed mismatch samples at typical. The model rows compare the model, fed from block
-simulations at the same corner, with the transistors' trimmed response. The counter's rows come from
+labels these rows "on the schematic". Each corner (tt, ss_cold, ff_hot) and each of its five
+fixed-seed mismatch samples is taken after its own self-test trim. HD3 is taken at typical only, and
+supply rejection over ten fixed-seed mismatch samples at typical. The model rows compare the model, fed
+from block simulations at the same corner, with the transistors' trimmed response. The counter's rows come from
 its Icarus benches and the routed layout of the stock OpenROAD flow. The project's own rows follow the
 specification's. signoff/pending is empty.
 
@@ -146,6 +146,8 @@ drawn cell is 42,077 um2 and passes DRC, LVS and its own phase row in `signoff r
 integ1, integ3 and the top level are still schematic, with estimated wire loads.
 
 ![integ2](doc/integ2_layout.png)
+
+integ2 as drawn by layout/integ2.py, rendered by doc/layout_picture.py (`make datasheet`).
 
 ## Files
 
