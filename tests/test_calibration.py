@@ -1,10 +1,11 @@
 import json
 import shutil
 
+import numpy as np
 import pytest
 
-from benches import common
-from ladder import spice
+from benches import calibrate, common
+from ladder import spice, trim
 
 NETLIST = """* the cells
 .subckt integ2 v2p v2n outp outn vdd vss
@@ -69,3 +70,40 @@ def test_integ2_must_be_extracted(text, good):
     else:
         with pytest.raises(spice.SimulationError):
             common.extracted_integ2(text)
+
+
+# the fit of K and the fixed node capacitance
+
+PARASITICS = np.linspace(-0.2e-12, 1.0e-12, 1201)
+
+
+def edges_of(k, parasitic, f_osc=16e3, codes=calibrate.CODES):
+    capacitances = [trim.array_capacitance(trim.ROOT / "spice/cap_c1.spice", code) + parasitic for code in range(16)]
+    return {code: k * f_osc * capacitances[trim.TEST_CODE] / capacitances[code] for code in codes}
+
+
+@pytest.mark.parametrize("k, step", [(1.15, 268), (1.08, 150), (1.21, 420)])
+def test_fit_recovers_k_and_the_parasitic(k, step):
+    parasitic = PARASITICS[step]
+    found_k, found_parasitic, error = calibrate.fit(16e3, edges_of(k, parasitic))
+    assert found_k == pytest.approx(k, rel=1e-9, abs=0)
+    assert found_parasitic == parasitic
+    assert error < 1e-9
+
+
+def test_fit_keeps_the_least_worst_error():
+    # one edge 1 % high: K is fitted to all five, and the worst error stays near the planted one
+    edges = edges_of(1.15, PARASITICS[268])
+    edges[15] *= 1.01
+    k, parasitic, error = calibrate.fit(16e3, edges)
+    assert 0.002 < error < 0.01
+    assert 1.14 < k < 1.16
+    capacitances = np.array([trim.array_capacitance(trim.ROOT / "spice/cap_c1.spice", code) for code in range(16)]) + parasitic
+    errors = [abs(k * 16e3 * capacitances[trim.TEST_CODE] / capacitances[code] / edge - 1) for code, edge in edges.items()]
+    assert max(errors) == pytest.approx(error, rel=1e-9, abs=0)
+    for other in (parasitic - 1e-15, parasitic + 1e-15):
+        shape = np.array([16e3 * (capacitances[trim.TEST_CODE] - parasitic + other)
+                          / (capacitances[code] - parasitic + other) for code in edges])
+        simulated = np.array(list(edges.values()))
+        best = np.sum(shape * simulated) / np.sum(shape * shape)
+        assert np.max(np.abs(best * shape / simulated - 1)) >= error

@@ -747,3 +747,32 @@ def test_decay_with_garbled_input_fails():
     bad[50] = math.nan
     with pytest.raises(measure.MeasureError):
         measure.decay_rate(time, v2, bad)
+
+
+def test_start_is_the_first_sample_that_reaches_the_level():
+    # on a uniform grid the start is a sample time: the first one from enable whose swing since enable
+    # reaches 0.9 of the envelope at the start of the count
+    time = np.linspace(0, 2e-3, 20001)
+    after = time - ENABLE
+    v3 = np.where(after > 0, -0.1 * np.cos(2 * np.pi * F_OSC * after), 0.0)
+    found = measure.oscillation(time, v3, 0.9 + 0.9 * np.tanh(v3 / 0.02), ENABLE, 0.9)
+    first = np.searchsorted(time, ENABLE)
+    swing = np.array([(v3[first:k + 1].max() - v3[first:k + 1].min()) / 2 for k in range(first, first + 400)])
+    k = first + np.nonzero(swing >= 0.9 * found["envelope_start"])[0][0]
+    assert found["start_s"] == near(time[k] - ENABLE, 1e-9)
+
+
+def test_start_of_a_growing_oscillation_at_the_full_level():
+    # the count opens at 8.25 periods, and its first period holds the peak at 8.5 and the trough at 9.
+    # with settled at 1 a growing V3 first reaches that envelope at the trough, 9 periods after enable.
+    growing = lambda after: 0.05 * np.exp(math.log(1.1) / (16 * PERIOD) * after)
+    found = measure.oscillation(*ringing(growing), ENABLE, 0.9, settled=1.0)
+    assert found["started"]
+    assert found["start_s"] == near(9 * PERIOD, 1e-3)
+
+
+@pytest.mark.parametrize("settled", [1.01, 1.5, 2.0])
+def test_settled_beyond_one_fails_even_where_it_is_reached(settled):
+    # the decaying V3 stands above 1.5 times its start-of-count envelope before the count
+    with pytest.raises(measure.MeasureError):
+        measure.oscillation(*ringing(decaying), ENABLE, 0.9, settled=settled)

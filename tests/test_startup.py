@@ -150,3 +150,60 @@ def test_garbled_input_fails(tmp_path, monkeypatch, capsys, damage):
     path.write_text("\n".join(lines))
     code, out = run_main(tmp_path, monkeypatch, capsys)
     assert code != 0 and "ready_us" not in out
+
+
+@pytest.mark.parametrize("offset_mv, fails", [(9.0, False), (-9.0, False), (12.0, True), (-12.0, True)])
+def test_common_mode_limit_is_ten_millivolts(offset_mv, fails):
+    results, misses = startup_post.judge(*start(modes={"v3": step(90e-6, 0.0, VCM + offset_mv * 1e-3)}))
+    assert bool(misses) == fails
+    assert results["common_mode_offset_mv"] == pytest.approx(offset_mv, abs=1e-6)
+
+
+@pytest.mark.parametrize("current", [0.5 * 7.3e-6, 2.0 * 7.3e-6])
+def test_current_window_holds_its_ends(current):
+    assert ready(*start(current=step(90e-6, 0.0, current))) == 0.0
+
+
+@pytest.mark.parametrize("final", [0.93, 1.19])
+def test_vcm_window_holds_its_ends(final):
+    level = step(90e-6, 0.0, final)
+    assert ready(*start(vcm=level, modes={"v4": level, "v2": level, "v3": level})) == 0.0
+
+
+def test_supply_that_starts_below_half_is_a_ramp():
+    supply = np.minimum(0.5 + (VDD - 0.5) * TIME / 100e-6, VDD)
+    assert ready(*start(supply=supply)) == 0.0
+    with pytest.raises(startup_post.StartupError):
+        startup_post.judge(*start(supply=np.minimum(1.0 + (VDD - 1.0) * TIME / 100e-6, VDD)))
+
+
+def test_dead_supply_fails():
+    with pytest.raises(startup_post.StartupError):
+        startup_post.judge(*start(supply=np.zeros_like(TIME)))
+
+
+def test_record_must_run_two_hundred_microseconds_past_the_ramp():
+    traces = start()
+    stop = np.searchsorted(TIME, 100e-6 + 199e-6)
+    short = (TIME[:stop], traces[1][:stop], traces[2][:stop], traces[3][:stop],
+             {name: trace[:stop] for name, trace in traces[4].items()})
+    with pytest.raises(startup_post.StartupError):
+        startup_post.judge(*short)
+    stop = np.searchsorted(TIME, 100e-6 + 201e-6)
+    assert ready(TIME[:stop], traces[1][:stop], traces[2][:stop], traces[3][:stop],
+                 {name: trace[:stop] for name, trace in traces[4].items()}) == 0.0
+
+
+def test_one_short_trace_fails():
+    traces = start()
+    traces[4]["v2"] = traces[4]["v2"][:-1]
+    with pytest.raises(startup_post.StartupError):
+        startup_post.judge(*traces)
+
+
+def test_settled_after():
+    time = np.arange(6.0)
+    assert startup_post.settled_after(time, np.array([0.0, 5.0, 9.8, 10.2, 10.0, 10.0]), 0.5) == 2.0
+    assert startup_post.settled_after(time, np.array([10.2, 5.0, 9.8, 10.2, 10.0, 10.0]), 0.5) == 2.0
+    assert startup_post.settled_after(time, np.array([9.8, 10.2, 9.9, 10.1, 10.0, 10.0]), 0.5) == 0.0
+    assert startup_post.settled_after(time, np.array([9.8, 10.2, 9.9, 10.1, 11.0, 10.0]), 0.5) == 5.0
