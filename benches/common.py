@@ -26,6 +26,10 @@ GROWTH_NUDGE_S = 610e-6
 GROWTH_STOP_S = 2.1e-3
 SOURCE_OHM = "10k"
 PIN_OHM = "1k"
+# osc_out's load: the D pin of sky130_fd_sc_hd__dfrtp_1, to which yosys maps the counter's synchroniser
+# (2.0 fF in the kit's tt Liberty, 2.1 fF in its ff_100C_1v95), and a 300 um route to the digital core at
+# 0.172 fF/um, the stock flow's estimate for signal wires on met1 (52 fF)
+OSC_LOAD = "54f"
 
 
 def folder(name):
@@ -91,22 +95,18 @@ def extracted_integ2(netlist):
         raise spice.SimulationError("integ2 holds no wiring capacitance: it is not an extraction")
 
 
-def fixture(code, test_enable_s=None, vdd_ac="", input_ac=True, input_wave="", supply_step_s=None):
-    """The filter driven from 10 kohm around its own vcm, each output loaded with 2 pF, and the trim and
-    test_en pins driven through 1 kohm with 10 ns edges. supply_step_s adds a 1 mV supply step then."""
+def fixture(code, test_enable_s=None, vdd_ac="", input_ac=True, input_wave=""):
+    """The filter driven from 10 kohm around its own vcm, each output loaded with 2 pF, osc_out with the
+    counter's input and its route, and the trim and test_en pins driven through 1 kohm with 10 ns edges."""
     vdd = supply()
-    if supply_step_s is not None:
-        lines = [f"vsupply vdd 0 dc {{vdd}} pwl(0 {vdd} {supply_step_s:.9g} {vdd} {supply_step_s + 10e-9:.9g} {vdd + 1e-3})"]
-    else:
-        lines = [f"vsupply vdd 0 dc {{vdd}} {vdd_ac}"]
-    lines += [
+    lines = [f"vsupply vdd 0 dc {{vdd}} {vdd_ac}",
              "xdut inp inn outp outn vcm t0 t1 t2 t3 test_en osc_out vdd 0 orchard_ladder",
              "* driving stage around vcm, which it only senses",
              "ecommon common 0 vcm 0 1",
              f"vinp sourcep common dc 0 {'ac 0.5' if input_ac else ''} {input_wave.format(sign='')}",
              f"vinn sourcen common dc 0 {'ac 0.5 180' if input_ac else ''} {input_wave.format(sign='-')}",
              f"rinp sourcep inp {SOURCE_OHM}", f"rinn sourcen inn {SOURCE_OHM}",
-             "cloadp outp 0 2p", "cloadn outn 0 2p"]
+             "cloadp outp 0 2p", "cloadn outn 0 2p", f"cosc osc_out 0 {OSC_LOAD}"]
     for bit in range(4):
         level = vdd if code >> bit & 1 else 0.0
         lines += [f"vtrim{bit} trim{bit} 0 dc {level} pwl(0 0 1u 0 {1e-6 + 10e-9:.9g} {level})",
@@ -269,7 +269,8 @@ def edited_header(path, edits):
 
 
 def loss_replica():
-    """A copy of the test-mode loss as netlisted in the top level, its switch on, across 10 mV about vcm."""
+    """A copy of the test-mode loss as netlisted in the top level, its switches on, biased at vcm, with an
+    AC source across it for its conductance."""
     text = (ROOT / "spice/orchard_ladder.spice").read_text()
     found = re.search(r"^\* test-mode loss\n(.*?)\n\n", text, re.M | re.S)
     if not found:
@@ -286,43 +287,54 @@ def loss_replica():
     if not any("res_high_po" in line for line in lines):
         raise spice.SimulationError("the test-mode loss holds no resistor")
     return ("* replica of the test-mode loss\n" + "\n".join(lines)
-            + "\nereplica_n replica_n 0 vcm 0 1\nvreplica replica_p replica_n dc 0.01\n")
+            + "\nereplica_n replica_n 0 vcm 0 1\nvreplica replica_p replica_n dc 0 ac 1\n")
 
 
 def growth_run(name="growth"):
     """M, negres's conductance over the test-mode loss, from the loop's growth at the test code:
-    sigma = (M - 1) G / (2 C1). G comes from a replica of the loss in the same run, and C1 is the
-    netlisted array alone, without the node's parasitics, so M reads low: a dead negres reads about
-    0.2, where the loss alone would give 0. A loop that decays gives M below 1.
+    sigma = (M - 1) G / (2 C1). G is the conductance of a replica of the loss in the same run, and C1
+    the netlisted array alone, without the node's parasitics. A loop that decays gives M below 1, and a
+    dead negres about 0.
 
     Test mode starts from the normal-mode operating point, which always converges, while a switched
-    resistor damps V2 through a capacitor. The capacitor follows V2 within 20 us, so the damping carries
-    no DC current and the loop settles at its own test-mode equilibrium, and a 1 mV supply step, which the
-    kick buffer passes to V2, nudges it once the damping is off. A 10 nF capacitor (10 ms) had held V2 near
-    zero while V3 drifted from its equilibrium, and the loop then started tens of mV from it. An
-    operating point taken in test mode failed under mismatch and left the loop already oscillating.
+    resistor damps V2 through 20 pF (20 us). The damping carries no DC current, so the loop settles at
+    its own test-mode equilibrium by the time the record starts. It is then nudged differentially by
+    opposite 50 mV steps from 1 kohm through 10 fF into each side of V2, about 0.2 mV across C1. The
+    capacitors stay in place from the start, so the nudge leaves the equilibrium where it was.
     """
     from ladder import measure, trim
     where = folder(name)
     deck = (head(f"self-test growth at code {trim.TEST_CODE}")
-            + fixture(trim.TEST_CODE, 20e-6, input_ac=False, supply_step_s=GROWTH_NUDGE_S)
+            + fixture(trim.TEST_CODE, 20e-6, input_ac=False)
             + loss_replica() + f"""* damping of the bench, off before the record starts
 sdamp xdut.xcore.v2p damp_middle damp_control 0 damper
 cdamp damp_middle xdut.xcore.v2n 20p
 vdamp damp_control 0 pwl(0 1 {GROWTH_START_S:.9g} 1 {GROWTH_START_S + 100e-9:.9g} 0)
 .model damper sw vt=0.5 vh=0.1 ron=1meg roff=1e15
+* differential nudge of the bench
+vnudgep nudge_drivep 0 dc 0 pwl(0 0 {GROWTH_NUDGE_S:.9g} 0 {GROWTH_NUDGE_S + 10e-9:.9g} 0.05)
+vnudgen nudge_driven 0 dc 0 pwl(0 0 {GROWTH_NUDGE_S:.9g} 0 {GROWTH_NUDGE_S + 10e-9:.9g} -0.05)
+rnudgep nudge_drivep nudgep {PIN_OHM}
+rnudgen nudge_driven nudgen {PIN_OHM}
+cnudgep nudgep xdut.xcore.v2p 10f
+cnudgen nudgen xdut.xcore.v2n 10f
 .option vntol=1e-12 abstol=1e-16
 .control
 save v(xdut.xcore.v2p) v(xdut.xcore.v2n) v(xdut.xcore.v3p) v(xdut.xcore.v3n) vreplica#branch
-tran 0.1u {GROWTH_STOP_S:.9g} {GROWTH_START_S:.9g} 0.1u
-let loss_s = abs(vreplica#branch[0]) / 0.01
+* the replica's conductance from ac. read from the transient, its 1.5 na came out several times too
+* large, because the solver's voltage tolerance spans a current that large in the switch at its end.
+ac lin 1 1 1
+let loss_s = -real(vreplica#branch)
 echo loss_s = $&loss_s
+tran 0.1u {GROWTH_STOP_S:.9g} {GROWTH_START_S:.9g} 0.1u
 wrdata growth.txt v(xdut.xcore.v2p)-v(xdut.xcore.v2n) v(xdut.xcore.v3p)-v(xdut.xcore.v3n)
 .endc
 .end
 """)
     text = spice.run(deck, where, "growth")
     loss = spice.values(text, ["loss_s"])["loss_s"]
+    if not loss > 0:
+        raise spice.SimulationError(f"the replica of the loss reads {loss:g} S")
     time, v2, v3 = spice.read_table(where / "growth.txt", 2)
     arrays = [trim.array_capacitance(ROOT / f"spice/cap_c{node}.spice", trim.TEST_CODE) for node in (1, 2)]
     try:

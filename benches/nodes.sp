@@ -20,7 +20,8 @@ cload4n v4n 0 2p
 * the loads on v2 and v3 that stay in normal mode
 xneg v2p v2n 0 nbias vdd 0 negres
 xcmp v3p v3n 0 cmpout nbias vdd 0 comparator
-ccmpout cmpout 0 5f
+* osc_out's load, as in the fixture of the command benches
+ccmpout cmpout 0 54f
 
 * one unit with its outputs held at vcm, for the phase of gm
 xunit drivep driven heldp heldn unitgate nbias ncas pcas vdd 0 gm_unit

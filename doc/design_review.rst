@@ -115,8 +115,8 @@ fixed-seed mismatch and mutated its measurement code.
      - The growth run that shows M gave no value in 13 of 15 mismatch samples, because the loop's
        equilibrium sits a few mV from zero.
      - high
-     - The growth is measured about the state at the start of the run, and M is taken against the
-       loss as netlisted (a replica in the same run), not against the unit's Gm.
+     - The growth is measured about the loop's own equilibrium, fitted from its ringing, and M is
+       taken against the loss as netlisted (a replica in the same run), not against the unit's Gm.
      - Bench growth, rows selftest_m and selftest_m_mismatch. The negres fault fails selftest_m, and
        known-answer tests of a loop with an offset equilibrium and a quarter loss.
    * - V3

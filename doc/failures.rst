@@ -187,3 +187,32 @@ which still damps the loop at f_osc with about 0.8 uS. After 300 us the loop the
 no M, so the damping now lasts 600 us and the nudge comes at 610 us. Growth then gave M in every one of
 the 20 samples (1.60 to 1.80, ``signoff sim signoff/filter.toml growth --corner tt --samples 20 --seed 2``),
 and with the tail held off M read 0.22, 0.99 and -0.41 at tt, ss_cold and ff_hot.
+
+Replica of the loss read beside its switch
+------------------------------------------
+
+Once the test-mode loss was switched at both ends, the replica's current was read in the transient
+through a source that meets a switch of about 13 kohm. The solver's voltage tolerance (reltol 1e-4 of
+about 1 V) spans several nA in that switch, against the 1.5 nA that flows. The growth bench read the
+loss as 648, 54 and 167 nS at tt, ss_cold and ff_hot, against 149, 139 and 163 nS from an AC analysis
+of the same replica, and printed M of 1.16, 3.12 and 1.67 (``signoff sim signoff/filter.toml growth
+--corner tt,ss_cold,ff_hot``, integ2 extracted, every other block schematic). The replica's
+conductance now comes from an AC analysis at the normal-mode operating point of the same run.
+
+Dead loop read near 1 at ss_cold
+--------------------------------
+
+With negres's tail held off (tests/faults/negres_tail_off.patch), the growth bench read M of 0.215,
+0.988 and -0.414 at tt, ss_cold and ff_hot. At ss_cold the 1 mV supply step only moved V2 and V3 to
+new DC values, with no ringing, and the energy about the first sample then stayed flat. The growth
+run now nudges the loop differentially, with opposite 50 mV steps from 1 kohm into each side of V2
+through 10 fF that stay in place, which leaves the equilibrium where it was (about 0.2 mV across C1).
+The energy is taken about the equilibrium fitted from the ringing itself, which is where a decaying
+loop settles and the centre that a growing one grows about. The log energy is averaged over each whole
+period of V3 before its slope is fitted, because the energy of a loop whose loss sits on V2 alone
+ripples at twice the oscillation frequency. The growth window ends at 2e-3 of the limit cycle's energy,
+below about 8 mV on V2, where the pair's limiting does not yet slow the growth.
+
+The same command as above then printed M of 1.721, 1.840 and 1.696 at tt, ss_cold and ff_hot, against
+1.72, 1.82 and 1.70 from the earlier growth run, and on a copy with the fault applied 0.027, 0.140 and
+-0.108.

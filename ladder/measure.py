@@ -207,13 +207,8 @@ def oscillation(time, v3, osc_out, enable_time, threshold, skip=8, periods=16, l
             "started": bool(started), "count_window_s": float(end - begin)}
 
 
-def _loop_energy(time, v2, v3, capacitance_ratio):
-    """Time, V3 and the stored energy v2^2 + (C2 / C1) v3^2, both states taken about the first sample.
-
-    The first sample is the loop's equilibrium, because the run starts at the operating point and is
-    nudged only after it. Mismatch moves that equilibrium by a few mV, far above the nudge, so the energy
-    about zero would be the offset's.
-    """
+def _loop_states(time, v2, v3, capacitance_ratio):
+    """Time, V2, V3 and C2 / C1, checked."""
     time = np.asarray(time, dtype=float)
     v2 = np.asarray(v2, dtype=float)
     v3 = np.asarray(v3, dtype=float)
@@ -223,75 +218,156 @@ def _loop_energy(time, v2, v3, capacitance_ratio):
         raise MeasureError("a waveform holds a value that is not finite")
     if np.any(np.diff(time) <= 0):
         raise MeasureError("time must rise")
-    capacitance_ratio = _number(capacitance_ratio, "the capacitance ratio")
-    v2 = v2 - v2[0]
-    v3 = v3 - v3[0]
-    energy = v2 ** 2 + capacitance_ratio * v3 ** 2
-    if energy.max() <= 0:
+    return time, v2, v3, _number(capacitance_ratio, "the capacitance ratio")
+
+
+def _loop_energy(v2, v3, capacitance_ratio, centre):
+    """The stored energy v2^2 + (C2 / C1) v3^2, in units of C1 / 2, with both states taken about centre."""
+    energy = (v2 - centre[0]) ** 2 + capacitance_ratio * (v3 - centre[1]) ** 2
+    if not energy.max() > 0:
         raise MeasureError("the loop holds no energy")
-    return time, v3, energy
+    return energy
 
 
-def _fit_rate(time, v3, energy, begin, end, window):
-    """sigma from the slope of the log energy over [begin, end], and omega0 from V3's zero crossings."""
+def _whole_periods(time, v3, begin, end, window):
+    """Rising zero crossings of V3 (taken about its centre) between samples begin and end, interpolated.
+    Successive crossings bound whole periods, at least two of them."""
     if end - begin < 15:
         raise MeasureError(f"too little of the run lies in the {window} window")
     part = v3[begin:end + 1]
-    k = np.nonzero(np.sign(part[:-1]) * np.sign(part[1:]) < 0)[0]
-    if len(k) < 2:
-        raise MeasureError(f"less than half a period of V3 in the {window} window")
-    crossings = time[begin + k] - part[k] * (time[begin + k + 1] - time[begin + k]) / (part[k + 1] - part[k])
-    omega = math.pi / np.mean(np.diff(crossings))
-    span = time[begin:end + 1]
-    sigma = np.polyfit(span - span[0], np.log(energy[begin:end + 1]), 1)[0] / 2
-    return float(sigma), float(math.hypot(omega, sigma))
+    k = np.nonzero((part[:-1] < 0) & (part[1:] >= 0))[0]
+    if len(k) < 3:
+        raise MeasureError(f"less than two whole periods of V3 in the {window} window")
+    k = begin + k
+    return time[k] - v3[k] * (time[k + 1] - time[k]) / (v3[k + 1] - v3[k])
 
 
-def growth_rate(time, v2, v3, capacitance_ratio=2.0, low=1e-8, high=1e-1):
+def _period_mean(time, values, start, stop):
+    """Mean of a sampled curve over [start, stop], by the trapezoid rule with the ends interpolated."""
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    points = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
+    return float(np.trapezoid(points, grid) / (stop - start))
+
+
+def _fit_rate(time, v3, energy, begin, end, window):
+    """sigma, V3's damped angular frequency, and the first and last crossing of the whole periods used.
+
+    The log energy is averaged over each whole period of V3 in the window and fitted against the
+    periods' centres. The energy of a loop whose loss sits on V2 alone ripples at twice the oscillation
+    frequency, and a period's mean takes that ripple out exactly.
+    """
+    crossings = _whole_periods(time, v3, begin, end, window)
+    span = slice(begin, end + 1)
+    if not np.all(energy[span] > 0):
+        raise MeasureError(f"the energy touches zero in the {window} window")
+    log_energy = np.log(energy[span])
+    means = [_period_mean(time[span], log_energy, a, b) for a, b in zip(crossings[:-1], crossings[1:])]
+    centres = (crossings[:-1] + crossings[1:]) / 2
+    sigma = np.polyfit(centres - centres[0], means, 1)[0] / 2
+    omega = 2 * math.pi * (len(crossings) - 1) / (crossings[-1] - crossings[0])
+    return float(sigma), float(omega), crossings[0], crossings[-1]
+
+
+def _equilibrium(time, v2, v3, sigma, omega, start, stop):
+    """The point about which V2 and V3 ring over [start, stop]. Each state is fitted by least squares as
+    c + exp(sigma t) (a cos(omega t) + b sin(omega t)), each sample weighted by the time it stands for."""
+    inside = np.nonzero((time >= start) & (time <= stop))[0]
+    elapsed = time[inside] - start
+    weight = np.sqrt(np.gradient(time[inside]))
+    envelope = np.exp(sigma * elapsed)
+    basis = np.column_stack((np.ones_like(elapsed), envelope * np.cos(omega * elapsed), envelope * np.sin(omega * elapsed)))
+    states = np.column_stack((v2[inside], v3[inside]))
+    solution = np.linalg.lstsq(basis * weight[:, None], states * weight[:, None], rcond=None)[0]
+    return float(solution[0, 0]), float(solution[0, 1])
+
+
+def _ringing_centre(time, v2, v3, begin, end):
+    """The point about which V2 and V3 ring between samples begin and end, with no rate or frequency
+    known yet. On 64 even steps a single mode obeys x[n + 2] = a x[n + 1] + b x[n] + d, with a and b
+    shared by both states, so a least-squares fit gives each centre as d / (1 - a - b)."""
+    grid = np.linspace(time[begin], time[end], 64)
+    reference = (v2[begin], v3[begin])
+    rows, targets = [], []
+    for k, wave in enumerate((v2, v3)):
+        x = np.interp(grid, time, wave) - reference[k]
+        constant = np.zeros((len(x) - 2, 2))
+        constant[:, k] = 1
+        rows.append(np.column_stack((x[1:-1], x[:-2], constant)))
+        targets.append(x[2:])
+    a, b, d2, d3 = np.linalg.lstsq(np.vstack(rows), np.concatenate(targets), rcond=None)[0]
+    if not abs(1 - a - b) > 1e-9:
+        raise MeasureError("the states hold no ringing mode to centre")
+    return reference[0] + d2 / (1 - a - b), reference[1] + d3 / (1 - a - b)
+
+
+def growth_rate(time, v2, v3, capacitance_ratio=2.0, low=1e-8, high=2e-3, passes=4):
     """Growth rate sigma and natural frequency omega0 (both in 1/s) of the self-test loop.
 
-    The energy C1 v2^2 + C2 v3^2 grows as exp(2 sigma t). The fit uses the stretch in which the energy
-    last climbs from low to high times its largest value, ending where it first reaches high, before the
-    pair's limiting sets in. The energy grows smoothly while the loop is lightly damped: with the
-    self-test's loss of Gm / 4, sigma is within 1 % up to M of 2.2, and with a loss of Gm it reads
-    2 to 4 % low at M of 2.
+    The energy C1 v2^2 + C2 v3^2 about the loop's equilibrium grows as exp(2 sigma t). The fit uses the
+    whole periods of the stretch in which the energy last climbs from low to high times its largest
+    value, ending where it first reaches high, well before the pair's limiting sets in. The
+    equilibrium is the centre that the oscillation grows about, which mismatch and the nudge may have
+    moved from the first sample. It is first found from the ringing up to the window's end, and then
+    fitted again from the window on each of the passes.
     """
     if not 0 < low < high <= 1:
         raise MeasureError("the growth window needs 0 < low < high <= 1")
-    time, v3, energy = _loop_energy(time, v2, v3, capacitance_ratio)
-    peak = energy.max()
-    end = np.nonzero(energy >= high * peak)[0][0] - 1
-    begin = np.nonzero(energy[:end + 1] < low * peak)[0][-1] + 1
-    if end - begin >= 15 and np.any(energy[end:] < low * peak):
-        raise MeasureError("the energy falls back after the growth window")
-    sigma, omega0 = _fit_rate(time, v3, energy, begin, end, "growth")
-    if sigma <= 0:
-        raise MeasureError("the energy does not grow")
-    return sigma, omega0
+    passes = _whole(passes, "the number of passes", 1)
+    time, v2, v3, ratio = _loop_states(time, v2, v3, capacitance_ratio)
+    energy = _loop_energy(v2, v3, ratio, (v2[0], v3[0]))
+    end = int(np.argmax(energy >= high * energy.max()))
+    moved = np.nonzero(energy[:end + 1] > 0)[0]
+    if end - moved[0] < 15:
+        raise MeasureError("too little of the run lies in the growth window")
+    centre = _ringing_centre(time, v2, v3, moved[0], end)
+    for attempt in range(passes):
+        energy = _loop_energy(v2, v3, ratio, centre)
+        peak = energy.max()
+        end = int(np.argmax(energy >= high * peak)) - 1
+        quiet = np.nonzero(energy[:end + 1] < low * peak)[0]
+        begin = quiet[-1] + 1 if len(quiet) else 0
+        if end - begin >= 15 and np.any(energy[end:] < low * peak):
+            raise MeasureError("the energy falls back after the growth window")
+        sigma, omega, start, stop = _fit_rate(time, v3 - centre[1], energy, begin, end, "growth")
+        if sigma <= 0:
+            raise MeasureError("the energy does not grow")
+        if attempt < passes - 1:
+            centre = _equilibrium(time, v2, v3, sigma, omega, start, stop)
+    return sigma, math.hypot(omega, sigma)
 
 
-def decay_rate(time, v2, v3, capacitance_ratio=2.0, floor=1e-4, onset=0.1):
+def decay_rate(time, v2, v3, capacitance_ratio=2.0, floor=1e-4, onset=0.1, passes=4):
     """Decay rate sigma (below zero) and omega0 of a self-test loop that does not sustain.
 
-    The energy must peak within the first `onset` of the record, just after the nudge, and the fit runs
-    from that peak until the energy first falls below floor times it, or to the end of the run once it has
-    halved. A loop that grows first and then dies is neither a growth nor a decay, and raises.
+    The energy is taken about the point where the loop settles, first the last sample and then the
+    equilibrium fitted from the decay window on each of the passes. It must peak within the first
+    `onset` of the record, just after the nudge, and the fit runs over the whole periods from that peak
+    until the energy first falls below floor times it, or to the end of the run once it has halved. A
+    loop that only moves to a new operating point without ringing has no whole periods to fit, and
+    a loop that grows first and then dies is neither a growth nor a decay. Both raise.
     """
     if not 0 < floor < 1 or not 0 < onset < 1:
         raise MeasureError("the decay needs 0 < floor < 1 and 0 < onset < 1")
-    time, v3, energy = _loop_energy(time, v2, v3, capacitance_ratio)
-    begin = int(np.argmax(energy))
-    peak = energy[begin]
-    if time[begin] - time[0] > onset * (time[-1] - time[0]):
-        raise MeasureError("the energy peaks late in the run, so it is no decay from the nudge")
-    below = np.nonzero(energy[begin:] < floor * peak)[0]
-    end = begin + below[0] if len(below) else len(energy) - 1
-    if energy[end] > 0.5 * peak:
-        raise MeasureError("the energy does not fall to half its peak within the run")
-    sigma, omega0 = _fit_rate(time, v3, energy, begin, end, "decay")
-    if sigma >= 0:
-        raise MeasureError("the energy does not decay")
-    return sigma, omega0
+    passes = _whole(passes, "the number of passes", 1)
+    time, v2, v3, ratio = _loop_states(time, v2, v3, capacitance_ratio)
+    centre = (v2[-1], v3[-1])
+    for attempt in range(passes):
+        energy = _loop_energy(v2, v3, ratio, centre)
+        begin = int(np.argmax(energy))
+        peak = energy[begin]
+        if time[begin] - time[0] > onset * (time[-1] - time[0]):
+            raise MeasureError("the energy peaks late in the run, so it is no decay from the nudge")
+        below = np.nonzero(energy[begin:] < floor * peak)[0]
+        end = begin + below[0] if len(below) else len(energy) - 1
+        if energy[end] > 0.5 * peak:
+            raise MeasureError("the energy does not fall to half its peak within the run")
+        sigma, omega, start, stop = _fit_rate(time, v3 - centre[1], energy, begin, end, "decay")
+        if sigma >= 0:
+            raise MeasureError("the energy does not decay")
+        if attempt < passes - 1:
+            centre = _equilibrium(time, v2, v3, sigma, omega, start, stop)
+    return sigma, math.hypot(omega, sigma)
 
 
 def negative_conductance_ratio(sigma, c1, loss):

@@ -553,42 +553,53 @@ def test_garbled_settings_fail(settings):
         measure.oscillation(time, v3, osc, **arguments)
 
 
-# growth
+# growth and decay
 
-def loop(m, stop=None, c1=4e-12, c2=8e-12, gm=630e-9, start=1e-5, offset=(0.0, 0.0), hold=0, loss=None):
-    """The linear self-test loop with its net loss on V2 alone, (1 - M) G with G = Gm unless loss is
-    given, solved exactly from a
-    nudge of start on V2, around an equilibrium at offset. With hold, the record opens with that many
-    samples at the equilibrium before the nudge, as the bench's does."""
-    loss = gm if loss is None else loss
+GM = 630e-9
+C1 = 4.4e-12
+# the self-test's loss is a quarter of the unit's gm
+LOSS = GM / 4
+
+
+def loop(m, stop=None, c1=C1, c2=2 * C1, gm=GM, loss=LOSS, start=(1e-5, 0.0), offset=(0.0, 0.0), hold=0,
+         before=None, points=20001):
+    """The linear self-test loop with its net loss (1 - M) G on V2 alone, solved exactly from a nudge of
+    start (on V2, V3) about the equilibrium at offset. With hold, the record opens with that many
+    samples at the equilibrium before (offset unless given), as the bench's opens ahead of its nudge."""
     matrix = np.array([[(m - 1) * loss / c1, -gm / c1], [gm / c2, 0.0]])
     values, vectors = np.linalg.eig(matrix)
     sigma = abs(values[0].real) or 1.0
     stop = stop or 12 / sigma
-    time = np.linspace(0, stop, 20001)
-    weights = np.linalg.solve(vectors, np.array([start, 0.0]))
+    time = np.linspace(0, stop, points)
+    weights = np.linalg.solve(vectors, np.array(start, dtype=float))
     states = (vectors @ (weights[:, None] * np.exp(np.outer(values, time)))).real
     v2, v3 = states[0] + offset[0], states[1] + offset[1]
     if hold:
+        before = offset if before is None else before
         time = np.concatenate((-time[1] * np.arange(hold, 0, -1), time))
-        v2 = np.concatenate((np.full(hold, offset[0]), v2))
-        v3 = np.concatenate((np.full(hold, offset[1]), v3))
+        v2 = np.concatenate((np.full(hold, before[0]), v2))
+        v3 = np.concatenate((np.full(hold, before[1]), v3))
     return time, v2, v3
 
 
-QUARTER = 630e-9 / 4
-
-
-def growth_m(time, v2, v3, capacitance_ratio=2.0, c1=4e-12, loss=630e-9, **window):
-    """M of a record of `loop`, whose loss is the unit's gm unless given."""
+def growth_m(time, v2, v3, capacitance_ratio=2.0, c1=C1, loss=LOSS, **window):
     sigma, _ = measure.growth_rate(time, v2, v3, capacitance_ratio, **window)
     return measure.negative_conductance_ratio(sigma, c1, loss)
 
 
-@pytest.mark.parametrize("m", [1.2, 1.5, 2.0, 2.2])
+def decay_m(time, v2, v3, capacitance_ratio=2.0, c1=C1, loss=LOSS, **window):
+    sigma, _ = measure.decay_rate(time, v2, v3, capacitance_ratio, **window)
+    return measure.negative_conductance_ratio(sigma, c1, loss)
+
+
+@pytest.mark.parametrize("m", [1.2, 1.5, 1.8, 2.2, 2.5])
 def test_growth_gives_m(m):
-    # the self-test's loss is a quarter of the unit's gm
-    assert growth_m(*loop(m, loss=QUARTER), loss=QUARTER) - 1 == near(m - 1, 0.015)
+    assert growth_m(*loop(m)) - 1 == near(m - 1, 2e-3)
+
+
+def test_growth_gives_omega0():
+    _, omega0 = measure.growth_rate(*loop(1.8), 2.0)
+    assert omega0 == near(GM / (C1 * math.sqrt(2)), 1e-3)
 
 
 @pytest.mark.parametrize("offset", [(1e-3, 1e-3), (1e-3, -2e-3), (-3e-3, 0.5e-3)])
@@ -596,7 +607,15 @@ def test_growth_gives_m(m):
 @pytest.mark.parametrize("m", [1.2, 1.5, 2.0])
 def test_growth_about_an_offset_equilibrium(m, offset, hold):
     # mismatch moves the equilibrium by a hundred times the nudge or more
-    assert growth_m(*loop(m, offset=offset, hold=hold, loss=QUARTER), loss=QUARTER) - 1 == near(m - 1, 0.015)
+    assert growth_m(*loop(m, offset=offset, hold=hold)) - 1 == near(m - 1, 2e-3)
+
+
+@pytest.mark.parametrize("offset", [(2e-3, -1e-3), (-1e-3, 2e-3)])
+@pytest.mark.parametrize("m", [1.5, 2.0])
+def test_growth_about_an_equilibrium_the_nudge_moved(m, offset):
+    # the record opens at one operating point and the oscillation grows about another, 100 to 200
+    # times the nudge away, so the first sample is no centre
+    assert growth_m(*loop(m, offset=offset, hold=50, before=(0.0, 0.0))) - 1 == near(m - 1, 2e-3)
 
 
 def test_growth_tells_one_half_from_two():
@@ -606,16 +625,20 @@ def test_growth_tells_one_half_from_two():
 @pytest.mark.parametrize("m", [1.2, 2.0])
 @pytest.mark.parametrize("ratio", [0.5, 3.0])
 def test_growth_uses_the_capacitance_ratio(m, ratio):
-    time, v2, v3 = loop(m, c2=ratio * 4e-12, loss=QUARTER)
-    assert growth_m(time, v2, v3, ratio, loss=QUARTER) - 1 == near(m - 1, 0.01)
+    assert growth_m(*loop(m, c2=ratio * C1), ratio) - 1 == near(m - 1, 2e-3)
+
+
+@pytest.mark.parametrize("start", [(1e-5, 0.0), (0.0, 1e-5), (1e-5, -2e-5)])
+def test_growth_from_a_nudge_on_either_state(start):
+    assert growth_m(*loop(1.5, start=start, offset=(-1e-3, 2e-3), hold=5)) - 1 == near(0.5, 2e-3)
 
 
 def test_growth_stops_before_the_limiting():
     # the energy compressed smoothly towards a ceiling, as the pair's limiting does
-    time, v2, v3 = loop(1.5, stop=12 / 39375 * 1.5)
+    time, v2, v3 = loop(1.5)
     energy = v2 ** 2 + 2 * v3 ** 2
     compression = 1 / np.sqrt(1 + energy / (1e-3 * energy.max()))
-    assert growth_m(time, v2 * compression, v3 * compression) - 1 == near(0.5, 0.015)
+    assert growth_m(time, v2 * compression, v3 * compression) - 1 == near(0.5, 2e-3)
 
 
 @pytest.mark.parametrize("offset", [(0.0, 0.0), (1e-3, 1e-3), (-2e-3, 1e-3)])
@@ -623,14 +646,20 @@ def test_growth_stops_before_the_limiting():
 @pytest.mark.parametrize("m", [0.6, 0.95, 1.0])
 def test_decay_is_no_growth(m, offset, hold):
     with pytest.raises(measure.MeasureError):
-        growth_m(*loop(m, start=0.05, offset=offset, hold=hold, stop=1e-3))
+        growth_m(*loop(m, start=(0.05, 0.0), offset=offset, hold=hold, stop=1e-3))
 
 
 @pytest.mark.parametrize("hold", [0, 5])
 def test_latched_loop_is_no_growth(hold):
-    # beyond M = 1 + 2 sqrt(C1 / C2) the loop runs away without oscillating
+    # beyond M = 1 + 2 (Gm / G) sqrt(C1 / C2), 6.7 here, the loop runs away without oscillating
     with pytest.raises(measure.MeasureError):
-        growth_m(*loop(3.0, offset=(1e-3, 1e-3), hold=hold))
+        growth_m(*loop(8.0, offset=(1e-3, 1e-3), hold=hold))
+
+
+def test_growth_with_less_than_two_periods_fails():
+    # at M = 6 the window from the nudge to the top holds less than one period
+    with pytest.raises(measure.MeasureError):
+        growth_m(*loop(6.0))
 
 
 def test_growth_with_garbled_input_fails():
@@ -645,12 +674,17 @@ def test_growth_with_garbled_input_fails():
         growth_m(time[:, None], v2[:, None], v3[:, None])
     with pytest.raises(measure.MeasureError):
         growth_m(time, np.zeros_like(v2), np.zeros_like(v3))
-    for ratio in (0.0, -2.0, math.nan):
+    with pytest.raises(measure.MeasureError):
+        growth_m(time, np.full_like(v2, 0.7), np.full_like(v3, 0.7))
+    for ratio in (0.0, -2.0, math.nan, "2"):
         with pytest.raises(measure.MeasureError):
             growth_m(time, v2, v3, ratio)
     for low, high in ((0.0, 0.1), (0.1, 0.01), (1e-8, 2.0), (1e-3, 1e-3)):
         with pytest.raises(measure.MeasureError):
             growth_m(time, v2, v3, low=low, high=high)
+    for passes in (0, 2.0, True):
+        with pytest.raises(measure.MeasureError):
+            growth_m(time, v2, v3, passes=passes)
     for damage in (lambda t: np.concatenate((t[:5000], [t[5001], t[5000]], t[5002:])),
                    lambda t: np.concatenate((t[:5001], [t[5000]], t[5002:])),
                    lambda t: np.where(t == t[300], math.nan, t)):
@@ -665,7 +699,7 @@ def test_growth_with_garbled_input_fails():
 
 
 def test_growth_window_may_reach_the_peak():
-    assert growth_m(*loop(1.5), high=1.0) - 1 == near(0.5, 0.015)
+    assert growth_m(*loop(1.5), high=1.0) - 1 == near(0.5, 2e-3)
 
 
 def test_growth_that_falls_back_fails():
@@ -681,8 +715,16 @@ def test_growth_that_falls_back_fails():
 
 @pytest.mark.parametrize("m", [1.2, 1.5])
 def test_growth_on_a_coarse_record(m):
+    # about 20 samples a period
     time, v2, v3 = loop(m)
-    assert growth_m(time[::300], v2[::300], v3[::300]) - 1 == near(m - 1, 0.015)
+    assert growth_m(time[::40], v2[::40], v3[::40]) - 1 == near(m - 1, 5e-3)
+
+
+def test_growth_on_uneven_steps():
+    # the solver's steps, dense after the nudge and sparse later, must not weight the fit
+    time, v2, v3 = loop(1.5, points=200001)
+    keep = np.unique(np.concatenate((np.arange(0, 20000, 2), np.arange(20000, len(time), 97), [len(time) - 1])))
+    assert growth_m(time[keep], v2[keep], v3[keep]) - 1 == near(0.5, 3e-3)
 
 
 def test_growth_on_too_few_points_fails():
@@ -691,20 +733,14 @@ def test_growth_on_too_few_points_fails():
         growth_m(time[::1000], v2[::1000], v3[::1000])
 
 
-def test_growth_with_one_crossing_fails():
-    # at M = 2.3 V3 crosses zero once in the window, and one crossing gives no period
-    with pytest.raises(measure.MeasureError):
-        growth_m(*loop(2.3))
-
-
 @pytest.mark.parametrize("m", [1.3, 1.8, 2.4])
 def test_m_against_a_quarter_loss(m):
-    # the self-test's loss is a quarter of the unit's gm, and the formula for a loss of gm reads far low
-    gm, c1 = 630e-9, 4.4e-12
-    time, v2, v3 = loop(m, c1=c1, c2=2 * c1, gm=gm, loss=gm / 4, offset=(3e-3, -2e-3), hold=50)
+    # the formula taken with the unit's gm as the loss would read M - 1 four times too small
+    time, v2, v3 = loop(m, offset=(3e-3, -2e-3), hold=50)
     sigma, omega0 = measure.growth_rate(time, v2, v3, 2.0)
-    assert omega0 == pytest.approx(gm / (c1 * math.sqrt(2)), rel=0.01)
-    assert measure.negative_conductance_ratio(sigma, c1, gm / 4) == pytest.approx(m, rel=0.01)
+    assert omega0 == near(GM / (C1 * math.sqrt(2)), 1e-3)
+    assert measure.negative_conductance_ratio(sigma, C1, LOSS) == near(m, 1e-3)
+    assert measure.negative_conductance_ratio(sigma, C1, GM) - 1 == near((m - 1) / 4, 2e-3)
 
 
 def test_m_with_garbled_values_fails():
@@ -713,15 +749,57 @@ def test_m_with_garbled_values_fails():
             measure.negative_conductance_ratio(sigma, c1, loss)
 
 
-@pytest.mark.parametrize("offset", [(0.0, 0.0), (1e-3, -2e-3)])
+def test_m_of_known_rates():
+    # sigma = (M - 1) G / (2 C1)
+    assert measure.negative_conductance_ratio(1e4, 4e-12, 1e-7) == near(1.8, 1e-12)
+    assert measure.negative_conductance_ratio(-1e4, 4e-12, 1e-7) == near(0.2, 1e-12)
+
+
+@pytest.mark.parametrize("offset", [(0.0, 0.0), (1e-3, -2e-3), (-2e-3, 1e-3)])
 @pytest.mark.parametrize("m", [0.0, 0.6, 0.95])
 def test_dead_or_weak_loop_reads_its_m(m, offset):
     # a dead negres leaves the loss alone, and the loop rings down at sigma = -G / (2 C1)
-    gm, c1 = 630e-9, 4.4e-12
-    time, v2, v3 = loop(m, c1=c1, c2=2 * c1, gm=gm, loss=gm / 4, offset=offset, hold=20, stop=2e-3)
+    time, v2, v3 = loop(m, start=(1e-4, 0.0), offset=offset, hold=20, stop=2e-3)
     sigma, omega0 = measure.decay_rate(time, v2, v3, 2.0)
     assert sigma < 0
-    assert measure.negative_conductance_ratio(sigma, c1, gm / 4) == pytest.approx(m, abs=0.02)
+    assert omega0 == near(math.sqrt(GM ** 2 / (2 * C1 ** 2)), 2e-3)
+    assert measure.negative_conductance_ratio(sigma, C1, LOSS) == pytest.approx(m, abs=2e-3)
+
+
+@pytest.mark.parametrize("offset", [(3e-4, -1e-4), (-1e-4, 3e-4)])
+@pytest.mark.parametrize("m", [0.0, 0.6])
+def test_decay_about_where_the_loop_settles(m, offset):
+    # the nudge leaves the loop at another operating point, three times its own ring away, so the energy
+    # about the first sample would settle at a floor and read M near 1
+    time, v2, v3 = loop(m, start=(1e-4, 0.0), offset=offset, hold=20, before=(0.0, 0.0), stop=2e-3)
+    assert decay_m(time, v2, v3) == pytest.approx(m, abs=2e-3)
+
+
+@pytest.mark.parametrize("hold", [0, 20])
+def test_move_without_ringing_is_no_decay(hold):
+    # a nudge that only moves V2 and V3 to a new operating point, along a real pole, has no periods
+    time = np.linspace(0, 2e-3, 20001)
+    settle = 1 - np.exp(-time / 50e-6)
+    v2, v3 = 1e-3 * settle, -0.5e-3 * settle
+    if hold:
+        time = np.concatenate((-time[1] * np.arange(hold, 0, -1), time))
+        v2 = np.concatenate((np.zeros(hold), v2))
+        v3 = np.concatenate((np.zeros(hold), v3))
+    with pytest.raises(measure.MeasureError):
+        measure.decay_rate(time, v2, v3, 2.0)
+    with pytest.raises(measure.MeasureError):
+        measure.growth_rate(time, v2, v3, 2.0)
+
+
+@pytest.mark.parametrize("start", [(1e-4, 0.0), (0.0, 1e-4)])
+def test_decay_from_a_nudge_on_either_state(start):
+    assert decay_m(*loop(0.3, start=start, offset=(1e-3, -1e-3), hold=20, stop=2e-3)) == pytest.approx(0.3, abs=2e-3)
+
+
+@pytest.mark.parametrize("ratio", [0.5, 3.0])
+def test_decay_uses_the_capacitance_ratio(ratio):
+    time, v2, v3 = loop(0.3, c2=ratio * C1, start=(1e-4, 0.0), hold=20, stop=2e-3)
+    assert decay_m(time, v2, v3, ratio) == pytest.approx(0.3, abs=2e-3)
 
 
 def test_growth_is_no_decay():
@@ -738,7 +816,7 @@ def test_collapse_after_growth_is_no_decay():
 
 
 def test_decay_with_garbled_input_fails():
-    time, v2, v3 = loop(0.6, start=0.05, stop=1e-3)
+    time, v2, v3 = loop(0.6, start=(0.05, 0.0), stop=1e-3)
     with pytest.raises(measure.MeasureError):
         measure.decay_rate(time[:-1], v2, v3)
     with pytest.raises(measure.MeasureError):
@@ -747,3 +825,9 @@ def test_decay_with_garbled_input_fails():
     bad[50] = math.nan
     with pytest.raises(measure.MeasureError):
         measure.decay_rate(time, v2, bad)
+    for floor, onset in ((0.0, 0.1), (1.0, 0.1), (1e-4, 0.0), (1e-4, 1.0)):
+        with pytest.raises(measure.MeasureError):
+            measure.decay_rate(time, v2, v3, floor=floor, onset=onset)
+    for passes in (0, 2.5):
+        with pytest.raises(measure.MeasureError):
+            measure.decay_rate(time, v2, v3, passes=passes)
