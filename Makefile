@@ -1,7 +1,7 @@
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 
-.PHONY: all trimmed gmid counter tb caps calibrate crossings peak drift mismatch datasheet layout flow test check clean
+.PHONY: all trimmed gmid counter tb caps calibrate crossings crossings-mismatch peak drift mismatch datasheet layout flow test check clean
 
 all: trimmed
 
@@ -33,6 +33,11 @@ crossings: gmid counter layout
 
 peak: gmid counter layout
 	$(PYTHON) crossings/record.py peak
+
+# outside ci: the growth and trimmed benches at the four crossings, nominal and over five mismatch samples
+# (doc/crossings_mismatch.rst)
+crossings-mismatch: gmid counter layout
+	$(PYTHON) crossings/record.py crossings-mismatch --jobs $(JOBS)
 
 # outside ci: the edge's drift over temperature from a 27 c trim, from the model with transistor spot checks
 # (doc/drift.rst), and the count error over mismatch samples against the model's sigma (doc/mismatch.rst)
