@@ -663,7 +663,9 @@ def bench_parameters():
     lone = {"gm_s": 630e-9, "phase_deg": -0.03, "output_conductance_s": 630e-12, "input_capacitance_f": 12.5e-15,
             "thermal_v2_per_hz": 4e-14, "flicker_v2": 9e-11}
     arrays = {"c1_6": 3.1e-12, "c2_6": 6.2e-12, "c3_6": 2.3e-12, "c1_8": 3.3e-12, "c2_8": 6.6e-12, "c3_8": 2.5e-12}
-    return {"code": 6, "nodes": nodes, "units": units, "lone_unit": lone, "arrays_f": arrays, "gm_sigma": 0.0033}
+    return {"code": 6, "nodes": nodes, "units": units, "lone_unit": lone, "arrays_f": arrays, "gm_sigma": 0.0033,
+            "array_sigma_f": {"V2": 4.1e-15, "V3": 16.4e-15, "V4": 10.6e-15},
+            "separate_bias_gm_sigma": 0.0075, "common_gm_sigma": 0.0073}
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -681,6 +683,9 @@ def test_bench_figures_by_hand(reverse):
                 "c1_array_pf": 3.1, "c2_array_pf": 6.2, "c3_array_pf": 2.3,
                 "unit_gm_na": 630.0, "unit_phase_deg": -0.03, "unit_gain_db": 60.0, "unit_input_ff": 12.5,
                 "unit_thermal_nv": 200.0, "unit_flicker_1k_nv": 300.0, "gm_sigma_pct": 0.33,
+                # each array's sigma over its node's capacitance at 20 kHz: 4.1 / 4100, 16.4 / 8200, 10.6 / 5300
+                "c_sigma_v2_pct": 0.1, "c_sigma_v3_pct": 0.2, "c_sigma_v4_pct": 0.2,
+                "separate_bias_gm_sigma_pct": 0.75, "common_gm_sigma_pct": 0.73,
                 "stopband_db": prototype.magnitude_db(120e3, 3)}
     for name, value in expected.items():
         assert found[name] == pytest.approx(value, rel=1e-9, abs=1e-12), name
@@ -689,7 +694,7 @@ def test_bench_figures_by_hand(reverse):
     assert found["gain_error_db"] == pytest.approx(0.0, abs=1e-9)
     grid = np.array(parameters["nodes"][0]["noise_frequency_hz"])
     assert found["noise_uvrms"] == near(noisy.integrated_noise(grid) * 1e6, 1e-12)
-    edge_sigma, count_sigma = noisy.mismatch(0.0033)
+    edge_sigma, count_sigma = noisy.mismatch(0.0033, 0.0073, {"V2": 0.001, "V3": 0.002, "V4": 0.002})
     assert (found["edge_sigma_pct"], found["count_error_sigma_pct"]) == (near(edge_sigma * 100, 1e-9),
                                                                          near(count_sigma * 100, 1e-9))
 
