@@ -1,7 +1,7 @@
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 
-.PHONY: all trimmed gmid counter tb caps calibrate crossings crossings-mismatch peak drift mismatch datasheet layout wiring flow test check clean
+.PHONY: all trimmed gmid counter tb caps calibrate crossings crossings-mismatch peak drift mismatch range datasheet layout wiring flow test check clean
 
 all: trimmed
 
@@ -46,6 +46,11 @@ drift: gmid counter layout
 
 mismatch: gmid counter layout
 	$(PYTHON) crossings/record.py mismatch
+
+# outside ci: the trimmed bench with 1.5 and 2.5 pF loads at tt, ss_cold and ff_hot, and hd3 against
+# the input level at ss, 85 c, 1.62 v, res and cap high (doc/range.rst)
+range: gmid counter layout
+	$(PYTHON) crossings/record.py range
 
 # the datasheet's generated tables, curves and the integrators' picture, from the last make check, make drift
 # and make mismatch

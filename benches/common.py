@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ladder import spice
+from ladder import spice, wiring
 
 ROOT = spice.ROOT
 LEVELS = ["spice/orchard_ladder.spice"]
@@ -33,6 +33,8 @@ PIN_OHM = "1k"
 # (2.0 fF in the kit's tt Liberty, 2.1 fF in its ff_100C_1v95), and a 300 um route to the digital core at
 # 0.172 fF/um, the stock flow's estimate for signal wires on met1 (52 fF)
 OSC_LOAD = "54f"
+# each output's load to ground, as the specification gives it
+LOAD = "2p"
 
 
 def folder(name):
@@ -99,10 +101,24 @@ def extracted_integrators(netlist):
             raise spice.SimulationError(f"{cell} holds no wiring capacitance: it is not an extraction")
 
 
+def output_load():
+    """Each output's load to ground: 2 pF, or the bench's cload (signoff sim ... --at cload=1.5p)."""
+    word = os.environ.get("SIGNOFF_CLOAD", LOAD)
+    try:
+        farad = wiring.spice_number(word)
+    except wiring.WiringError:
+        raise spice.SimulationError(f"the output load {word!r} is not a capacitance") from None
+    if not 0 < farad <= 100e-12:
+        raise spice.SimulationError(f"the output load {word!r} lies outside 0 to 100 pF")
+    return word
+
+
 def fixture(code, test_enable_s=None, vdd_ac="", input_ac=True, input_wave=""):
-    """The filter driven from 10 kohm around its own vcm, each output loaded with 2 pF, osc_out with the
-    counter's input and its route, and the trim and test_en pins driven through 1 kohm with 10 ns edges."""
+    """The filter driven from 10 kohm around its own vcm, each output loaded with 2 pF (output_load),
+    osc_out with the counter's input and its route, and the trim and test_en pins driven through
+    1 kohm with 10 ns edges."""
     vdd = supply()
+    load = output_load()
     lines = [f"vsupply vdd 0 dc {{vdd}} {vdd_ac}",
              "xdut inp inn outp outn vcm t0 t1 t2 t3 test_en osc_out vdd 0 orchard_ladder",
              "* driving stage around vcm, which it only senses",
@@ -110,7 +126,7 @@ def fixture(code, test_enable_s=None, vdd_ac="", input_ac=True, input_wave=""):
              f"vinp sourcep common dc 0 {'ac 0.5' if input_ac else ''} {input_wave.format(sign='')}",
              f"vinn sourcen common dc 0 {'ac 0.5 180' if input_ac else ''} {input_wave.format(sign='-')}",
              f"rinp sourcep inp {SOURCE_OHM}", f"rinn sourcen inn {SOURCE_OHM}",
-             "cloadp outp 0 2p", "cloadn outn 0 2p", f"cosc osc_out 0 {OSC_LOAD}"]
+             f"cloadp outp 0 {load}", f"cloadn outn 0 {load}", f"cosc osc_out 0 {OSC_LOAD}"]
     for bit in range(4):
         level = vdd if code >> bit & 1 else 0.0
         lines += [f"vtrim{bit} trim{bit} 0 dc {level} pwl(0 0 1u 0 {1e-6 + 10e-9:.9g} {level})",

@@ -2,7 +2,8 @@
 corner's own temperature with the same code.
 
 With --seed the run takes that mismatch sample (mismatch on, signoff's seed replaced), so a sample of
-another record can be followed over temperature.
+another record can be followed over temperature. With --code there is no self-test: the response at
+that code alone, at the run's own temperature and sample, for the edge's spread at a fixed code.
 """
 
 import argparse
@@ -30,9 +31,12 @@ def header_at(celsius, seed=0):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--seed", type=int, default=0, help="the mismatch sample's seed, 0 for none")
+    parser.add_argument("--code", type=int, help="the response at this code alone, with no self-test")
     args = parser.parse_args(argv)
     if args.seed < 0:
         parser.error("a seed is a whole number above zero, or 0 for none")
+    if args.code is not None and not 0 <= args.code <= 15:
+        parser.error("the code runs from 0 to 15")
     if "SIGNOFF_HEADER" not in os.environ:
         print("drift: run through signoff (make drift)", file=sys.stderr)
         return 1
@@ -41,6 +45,8 @@ def main(argv=None):
     if not np.isfinite(celsius):
         print("drift: SIGNOFF_TEMP is not set", file=sys.stderr)
         return 1
+    if args.code is not None:
+        return at_code(args.code, celsius, args.seed, corner_header)
     try:
         os.environ["SIGNOFF_HEADER"] = header_at(TRIM_CELSIUS, args.seed)
         found = common.trimmed_code("trim_test_mode")
@@ -62,6 +68,28 @@ def main(argv=None):
     common.say("f1db_27c_khz", trimmed / 1e3)
     common.say("f1db_khz", edge / 1e3)
     common.say("drift_pct", (edge / trimmed - 1) * 100)
+    common.say("passband_min_db", least)
+    common.say("passband_max_db", greatest)
+    common.say("stopband_db", stopband)
+    return 0
+
+
+def at_code(code, celsius, seed, corner_header):
+    try:
+        if seed:
+            os.environ["SIGNOFF_HEADER"] = header_at(celsius, seed)
+        run = common.response(code, "code_response")
+        frequency, gain = run["frequency"], 20 * np.log10(np.abs(run["response"]))
+        edge = measure.edge(frequency, gain)
+        least, greatest = measure.passband(frequency, gain)
+        stopband = measure.gain_at(frequency, gain, STOPBAND_HZ)
+    except (spice.SimulationError, ValueError) as error:
+        print(f"drift: {error}", file=sys.stderr)
+        return 1
+    finally:
+        os.environ["SIGNOFF_HEADER"] = corner_header
+    common.say("code", code)
+    common.say("f1db_khz", edge / 1e3)
     common.say("passband_min_db", least)
     common.say("passband_max_db", greatest)
     common.say("stopband_db", stopband)

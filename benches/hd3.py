@@ -1,6 +1,7 @@
 """Self-test, trim, then the third harmonic of a 2 kHz, 200 mVpp differential input."""
 
 import argparse
+import os
 import sys
 
 import numpy as np
@@ -15,8 +16,14 @@ SETTLE_S = 1.5e-3
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--mvpp", type=float, default=200.0, help="differential input, mV peak to peak")
+    parser.add_argument("--mvpp", type=float, default=None,
+                        help="differential input, mV peak to peak: 200, or the bench's mvpp (signoff sim ... --at mvpp=400)")
     args = parser.parse_args(argv)
+    if args.mvpp is None:
+        try:
+            args.mvpp = float(os.environ.get("SIGNOFF_MVPP", "200"))
+        except ValueError:
+            parser.error(f"mvpp {os.environ['SIGNOFF_MVPP']!r} is no number")
     if not 0 < args.mvpp <= 1000:
         parser.error("the input runs from above 0 to 1000 mVpp")
     try:

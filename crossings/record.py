@@ -3,6 +3,7 @@
 import argparse
 import datetime
 import json
+import math
 import re
 import shlex
 import subprocess
@@ -249,6 +250,8 @@ def record_drift():
                          f"{model_edge:.3f}" if model_edge else "-",
                          f"{(model_edge / at_trim - 1) * 100:+.2f}" if model_edge else "-"])
 
+    extremes, failed_extremes = drift_of_extremes(record)
+    failed |= failed_extremes
     folder = ROOT / "build/drift"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "drift.json").write_text(json.dumps(record, indent=1) + "\n")
@@ -260,66 +263,287 @@ def record_drift():
             "supply and passives) the self-test picked the code at 27 C, and that code was kept at every",
             "temperature. The transistors' figures come from bench drift (the self-test and response at 27 C, then",
             "the response at the run's temperature), and the model's from bench model_at_code at the same code.",
-            "Both simulate integ2 as extracted and every other block as its schematic. The commands were:", ""]
+            "Both simulate the three integrators as extracted and every other block as its schematic. The commands were:", ""]
     page += [f"- ``{command}``" for command in record["commands"]] + [""]
     page += [table("Model, trimmed -1 dB frequency in kHz and its drift from 27 C",
                    ["Corner", "Code"] + [f"{t:g} C" for t in MODEL_CELSIUS], curves), "",
              table("Transistors against the model at the ends of the range",
                    ["Corner", "Code", "Temperature (C)", "Transistors at 27 C (kHz)", "Transistors (kHz)",
                     "Transistors' drift (%)", "Model (kHz)", "Model's drift (%)"], rows)]
+    page += ["", *extremes]
     if failed:
         page += ["", "Some runs failed; the tables hold only those that gave figures."]
     (ROOT / "doc/drift.rst").write_text("\n".join(page) + "\n")
     return 1 if failed else 0
 
 
-MISMATCH_SAMPLES = 20
+def limits():
+    """The specification's rows by name, from the project's copy of the locked limits."""
+    found = tomllib.loads((ROOT / "signoff/filter.limits.toml").read_text())
+    return {row["name"]: row for row in found.get("spec", [])}
+
+
+def mask_met(run, rows):
+    """Whether a response meets the mask's rows (passband, stopband, edge), and which it misses."""
+    missed = []
+    for name, figure in (("passband_min", "passband_min_db"), ("passband_max", "passband_max_db"),
+                         ("stopband", "stopband_db"), ("edge", "f1db_khz")):
+        row = rows[name]
+        value = run[figure]
+        if ("min" in row and value < row["min"]) or ("max" in row and value > row["max"]):
+            missed.append(name)
+    return "met" if not missed else "missed: " + ", ".join(missed)
+
+
+def drift_of_extremes(record):
+    """The trimmed samples of make mismatch with the lowest and the highest edge, each trimmed at 27 C and
+    followed to the ends of the range on the transistors, and over the range by the model's drift at its
+    code. Returns the page's lines and whether a run failed."""
+    path = ROOT / "build/drift/mismatch.json"
+    if not path.exists():
+        print(f"drift: {path} is missing: run make mismatch first", file=sys.stderr)
+        return ["The samples of ``make mismatch`` were not followed: its record was missing."], True
+    samples = json.loads(path.read_text())["samples"]
+    ordered = sorted(samples.items(), key=lambda item: item[1]["f1db_khz"])
+    chosen = {"lowest": ordered[0], "highest": ordered[-1]}
+    rows, lines, failed, rules = [], [], False, limits()
+    for which, (name, sample) in chosen.items():
+        temperatures = ",".join(f"{t:g}" for t in CHECK_CELSIUS)
+        checked = sweep("drift", "tt", ["--samples", "0", "--at", f"temp={temperatures}", "-D", f"seed={sample['seed']}"],
+                        DRIFT_CONFIG, f"build/signoff/drift_{which}", len(CHECK_CELSIUS))
+        record["commands"].append(checked["command"])
+        points = sorted((celsius(folder), run) for folder, run in checked["runs"].items() if "f1db_khz" in run)
+        if checked["code"] or len(points) != len(CHECK_CELSIUS) or {int(run["code"]) for _, run in points} != {sample["code"]}:
+            failed = True
+            print(f"drift: the {which} sample's runs failed or picked another code", file=sys.stderr)
+            continue
+        code = sample["code"]
+        if code != record["codes"].get("tt"):
+            modelled = sweep("model_at_code", "tt", ["--samples", "0", "--at", f"temp={','.join(f'{t:g}' for t in MODEL_CELSIUS)}",
+                                                     "-D", f"code={code}"], DRIFT_CONFIG, f"build/signoff/drift_model_{which}", 3)
+            record["commands"].append(modelled["command"])
+            curve = sorted((celsius(folder), run["f1db_khz"]) for folder, run in modelled["runs"].items() if "f1db_khz" in run)
+            if modelled["code"] or len(curve) != len(MODEL_CELSIUS):
+                failed = True
+                print(f"drift: the model's runs at code {code} failed", file=sys.stderr)
+                continue
+            at_trim = dict(curve)[27.0]
+            drift = [edge / at_trim - 1 for _, edge in curve]
+        elif "tt" in record["model"]:
+            drift = [change / 100 for change in record["model"]["tt"]["drift_pct"]]
+        else:
+            failed = True
+            continue
+        trimmed = points[0][1]["f1db_27c_khz"]
+        record.setdefault("extremes", {})[which] = {"folder": name, "seed": sample["seed"], "code": code,
+                                                    "f1db_27c_khz": trimmed,
+                                                    "model_f1db_khz": [trimmed * (1 + d) for d in drift],
+                                                    "transistors": {f"{t:g}": run for t, run in points}}
+        projected = [f"{trimmed * (1 + d):.3f}" for d in drift]
+        lines.append([f"{which} ({name}, seed {sample['seed']})", str(code), f"{trimmed:.3f}"] + projected)
+        for t, run in points:
+            rows.append([which, f"{t:g}", f"{run['f1db_khz']:.3f}", f"{run['drift_pct']:+.2f}",
+                         f"{run['passband_min_db']:.3f}", f"{run['passband_max_db']:.3f}", f"{run['stopband_db']:.2f}",
+                         mask_met(run, rules)])
+    page = ["The trimmed samples of ``make mismatch`` with the lowest and the highest edge at tt were each followed",
+            "over temperature from a single trim at 27 C: bench drift reran the sample by its seed at -40 and 85 C",
+            "(the self-test and trim at 27 C, then the response at the run's temperature), and the model's drift at",
+            "the sample's code, from the nominal blocks at tt, carried its 27 C edge over the whole range. The",
+            "mask is the specification's: passband_min, passband_max, stopband and edge.", "",
+            table("Trimmed samples over temperature, -1 dB frequency in kHz (model's drift on the sample's edge)",
+                  ["Sample", "Code", "27 C (transistors)"] + [f"{t:g} C (model)" for t in MODEL_CELSIUS], lines), "",
+            table("Trimmed samples at the ends of the range, transistors",
+                  ["Sample", "Temperature (C)", "-1 dB frequency (kHz)", "Drift from 27 C (%)", "Least passband gain (dB)",
+                   "Greatest passband gain (dB)", "Gain at 120 kHz (dB)", "Mask"], rows)]
+    return page, failed
+
+
+RANGE_CORNERS = ["tt", "ss_cold", "ff_hot"]
+RANGE_LOADS = ["1.5p", "2p", "2.5p"]
+HD3_CROSSING = "ss_85c_1v62_high"
+HD3_LEVELS_MVPP = [200, 400, 600, 800, 1000]
+
+
+def parameter(folder, name):
+    """The value of a swept parameter from the run folder that signoff named for it (tt_cload_1.5p)."""
+    found = re.search(rf"_{name}_([^_]+)$", folder)
+    if not found:
+        raise SystemExit(f"{folder} names no {name}")
+    return found[1]
+
+
+def largest_within(points, limit):
+    """The largest level below which every level's figure is at most limit, from (level, figure) pairs;
+    None when the least level already exceeds it."""
+    largest = None
+    for level, figure in sorted(points):
+        if not math.isfinite(figure) or figure > limit:
+            break
+        largest = level
+    return largest
+
+
+def record_range():
+    """The trimmed bench with lighter and heavier loads at three corners, and HD3 against the input level
+    at the crossing where the cascodes' margins are least."""
+    started = datetime.datetime.now(datetime.timezone.utc)
+    rules = limits()
+    loaded = sweep("trimmed", ",".join(RANGE_CORNERS), ["--samples", "0", "--at", f"cload={','.join(RANGE_LOADS)}"],
+                   "signoff/filter.toml", "build/signoff/range_load", 6)
+    rows, failed, met = [], False, {}
+    for corner in RANGE_CORNERS:
+        for load in RANGE_LOADS:
+            run = loaded["runs"].get(f"{corner}_cload_{load}")
+            if not run or "f1db_khz" not in run:
+                failed = True
+                rows.append([corner, load, "no figures", "-", "-", "-", "-", "-", "-"])
+                continue
+            verdict = mask_met(run, rules)
+            met.setdefault(load, []).append(verdict == "met")
+            rows.append([corner, load, str(int(run["code"])), f"{run['f1db_khz']:.3f}", f"{run['passband_min_db']:.3f}",
+                         f"{run['passband_max_db']:.3f}", f"{run['stopband_db']:.2f}", f"{run['count_error_pct']:.3f}",
+                         verdict])
+    held = [load for load in RANGE_LOADS if len(met.get(load, [])) == len(RANGE_CORNERS) and all(met[load])]
+
+    levels = sweep("hd3", HD3_CROSSING, ["--samples", "0", "--at", f"mvpp={','.join(map(str, HD3_LEVELS_MVPP))}"],
+                   CONFIG, "build/signoff/range_hd3", 5)
+    limit = rules["hd3"]["max"]
+    found = sorted((float(parameter(folder, "mvpp")), run) for folder, run in levels["runs"].items() if "hd3_dbc" in run)
+    failed |= len(found) != len(HD3_LEVELS_MVPP)
+    distortion = [[f"{level:g}", f"{run['hd3_dbc']:.1f}", f"{run['fundamental_mv']:.1f}",
+                   "met" if run["hd3_dbc"] <= limit else "missed"] for level, run in found]
+    largest = largest_within([(level, run["hd3_dbc"]) for level, run in found], limit)
+    first_miss = min((level for level, run in found if run["hd3_dbc"] > limit), default=None)
+
+    page = ["Load and input range", "====================", "",
+            "This page is generated by crossings/record.py (``make range``), so edit the generator and not the",
+            f"page. The runs started at {started:%Y-%m-%d %H:%M} UTC, outside CI, with all three integrators",
+            "extracted and every other block its schematic. The commands were:", "",
+            f"- ``{loaded['command']}`` (exit {loaded['code']})", f"- ``{levels['command']}`` (exit {levels['code']})", "",
+            "Bench trimmed ran the self-test, picked the code and took the trimmed response with each output",
+            "loaded by the given capacitance to ground in place of the specification's 2 pF. The mask is the",
+            "specification's rows passband_min, passband_max, stopband and edge at that corner.", "",
+            table("Trimmed response against the output load", ["Corner", "Load a side", "Code", "-1 dB frequency (kHz)",
+                                                                "Least passband gain (dB)", "Greatest passband gain (dB)",
+                                                                "Gain at 120 kHz (dB)", "Count error (%)", "Mask"], rows), "",
+            ("The mask holds at all three corners with every load tried: " + ", ".join(held) + " a side."
+             if held == RANGE_LOADS else
+             "The mask holds at all three corners with these loads: " + (", ".join(held) or "none") + "."), "",
+            f"Bench hd3 ran the self-test and trim at {HD3_CROSSING}, then drove a 2 kHz differential sine of the",
+            "given level from the 10 kohm sources into the 2 pF loads. The specification's limit is "
+            f"{limit:g} dBc (at 200 mVpp, typical).", "",
+            table(f"HD3 against the input level at {HD3_CROSSING}", ["Input (mVpp differential)", "HD3 (dBc)",
+                                                                    "Fundamental at the output (mV peak)",
+                                                                    f"At most {limit:g} dBc"], distortion), ""]
+    if largest is None:
+        page.append(f"HD3 exceeds {limit:g} dBc at every level tried.")
+    elif first_miss is None:
+        page.append(f"HD3 stays at most {limit:g} dBc up to the largest level tried, {largest:g} mVpp; the input range is at "
+                    "least that.")
+    else:
+        page.append(f"HD3 stays at most {limit:g} dBc up to {largest:g} mVpp, and exceeds it at {first_miss:g} mVpp.")
+    (ROOT / "doc/range.rst").write_text("\n".join(page) + "\n")
+    if failed:
+        print("range: a run failed", file=sys.stderr)
+    return 1 if failed else 0
+
+
+MISMATCH_SAMPLES = 30
 MISMATCH_SEED = 2
+# the model's sigma agrees with the transistors' when it lies within this fraction of theirs
+AGREEMENT = 0.20
+
+
+def spread(values):
+    """Mean, sigma (n - 1) and range of a list of numbers."""
+    values = np.asarray(values, dtype=float)
+    return values.mean(), values.std(ddof=1), values.min(), values.max()
 
 
 def record_mismatch():
-    """The count error and the trimmed edge over mismatch samples on the transistors, against the model's
-    sigma at the same corner."""
+    """The count error, the trimmed edge and the output offset over mismatch samples on the transistors,
+    the edge at a fixed code over the same samples, and the model's sigmas at the same corner."""
     started = datetime.datetime.now(datetime.timezone.utc)
     corner = "tt"
     modelled = sweep("model", corner, ["--samples", "0"], "signoff/filter.toml", "build/signoff/mismatch_model", 1)
     drawn = sweep("trimmed", corner, ["--samples", str(MISMATCH_SAMPLES), "--seed", str(MISMATCH_SEED)],
-                  "signoff/filter.toml", "build/signoff/mismatch_trimmed", 3)
+                  "signoff/filter.toml", "build/signoff/mismatch_trimmed", 6)
     samples = {name: run for name, run in drawn["runs"].items() if "sample" in name and "f1db_khz" in run}
-    if modelled["code"] or drawn["code"] or not samples or corner not in modelled["runs"]:
+    if modelled["code"] or drawn["code"] or len(samples) != MISMATCH_SAMPLES or corner not in modelled["runs"]:
         print("mismatch: a run failed", file=sys.stderr)
         return 1
     model = modelled["runs"][corner]
-    errors = np.array([(run["predicted_khz"] - run["f1db_khz"]) / run["f1db_khz"] * 100 for run in samples.values()])
-    edges = np.array([run["f1db_khz"] for run in samples.values()])
+    code = int(model["code"])
+    fixed = sweep("edge_at_code", corner, ["--samples", str(MISMATCH_SAMPLES), "--seed", str(MISMATCH_SEED),
+                                           "-D", f"code={code}"], DRIFT_CONFIG, "build/signoff/mismatch_at_code", 6)
+    at_code = {name: run["f1db_khz"] for name, run in fixed["runs"].items() if "sample" in name and "f1db_khz" in run}
+    if fixed["code"] or len(at_code) != MISMATCH_SAMPLES:
+        print("mismatch: a run at a fixed code failed", file=sys.stderr)
+        return 1
+    errors = [(run["predicted_khz"] - run["f1db_khz"]) / run["f1db_khz"] * 100 for run in samples.values()]
+    edges = [run["f1db_khz"] for run in samples.values()]
+    offsets = [run["offset_mv"] for run in samples.values()]
     codes = sorted({int(run["code"]) for run in samples.values()})
-    rows = [["count error, predicted less simulated (%)", f"{errors.mean():+.3f}", f"{errors.std(ddof=1):.3f}",
-             f"{errors.min():+.3f} to {errors.max():+.3f}", f"{model['count_error_sigma_pct']:.3f}"],
-            ["trimmed -1 dB frequency (kHz)", f"{edges.mean():.3f}", f"{edges.std(ddof=1) / edges.mean() * 100:.3f} %",
-             f"{edges.min():.3f} to {edges.max():.3f}", f"{model['edge_sigma_pct']:.3f} % (at a fixed code)"]]
+    error_mean, error_sigma, error_low, error_high = spread(errors)
+    edge_mean, edge_sigma, edge_low, edge_high = spread(edges)
+    offset_mean, offset_sigma, offset_low, offset_high = spread(offsets)
+    fixed_mean, fixed_sigma, fixed_low, fixed_high = spread(list(at_code.values()))
+    fixed_sigma_pct = fixed_sigma / fixed_mean * 100
+
+    def agreement(model_sigma, sigma):
+        ratio = model_sigma / sigma - 1
+        return f"{ratio * 100:+.0f} % ({'within' if abs(ratio) <= AGREEMENT else 'outside'} {AGREEMENT * 100:.0f} %)"
+
+    rows = [["count error, predicted less simulated (%)", f"{error_mean:+.3f}", f"{error_sigma:.3f}",
+             f"{error_low:+.3f} to {error_high:+.3f}", f"{model['count_error_sigma_pct']:.3f}",
+             agreement(model["count_error_sigma_pct"], error_sigma)],
+            [f"-1 dB frequency at code {code}, no self-test (kHz)", f"{fixed_mean:.3f}", f"{fixed_sigma_pct:.3f} %",
+             f"{fixed_low:.3f} to {fixed_high:.3f}", f"{model['edge_sigma_pct']:.3f} %",
+             agreement(model["edge_sigma_pct"], fixed_sigma_pct)],
+            ["trimmed -1 dB frequency (kHz)", f"{edge_mean:.3f}", f"{edge_sigma / edge_mean * 100:.3f} %",
+             f"{edge_low:.3f} to {edge_high:.3f}", "-", "-"],
+            ["output offset, differential (mV)", f"{offset_mean:+.2f}", f"{offset_sigma:.2f}",
+             f"{offset_low:+.2f} to {offset_high:+.2f}", "-", "-"]]
     page = ["Mismatch", "========", "",
             "This page is generated by crossings/record.py (``make mismatch``), so edit the generator and not the",
-            f"page. The runs started at {started:%Y-%m-%d %H:%M} UTC, outside CI, at tt. The transistors ran bench",
-            f"trimmed over {len(samples)} fixed-seed mismatch samples drawn with seed {MISMATCH_SEED}, which are not",
-            "the samples of the sign-off's own mismatch rows, and each sample picked its own code by the self-test",
-            f"(codes {', '.join(map(str, codes))}). The model's sigma comes from bench model at the nominal corner,",
-            f"from the spread of {model.get('gm_sigma_pct', float('nan')):.3f} % in a unit's gm over separate",
-            "instances and the model's sensitivities. integ2 is extracted and every other block is its schematic.",
+            f"page. The runs started at {started:%Y-%m-%d %H:%M} UTC, outside CI, at tt, with all three integrators",
+            f"extracted and every other block its schematic. The transistors ran bench trimmed over {len(samples)}",
+            f"fixed-seed mismatch samples drawn with seed {MISMATCH_SEED}, which are not the samples of the",
+            "sign-off's own mismatch rows. Each sample picked its own code by the self-test",
+            f"(codes {', '.join(map(str, codes))}). Bench edge_at_code ran the same samples at code {code}, the",
+            "nominal code at tt, with no self-test. The model's sigmas come from bench model at the nominal corner:",
+            f"the spread of a unit's gm over separate instances ({model.get('gm_sigma_pct', float('nan')):.3f} %),",
+            f"the spread that the units share through their bias ({model.get('common_gm_sigma_pct', float('nan')):.3f} %),",
+            "and each capacitor array's own spread "
+            f"({model.get('c_sigma_v2_pct', float('nan')):.3f}, {model.get('c_sigma_v3_pct', float('nan')):.3f} and "
+            f"{model.get('c_sigma_v4_pct', float('nan')):.3f} % of V2, V3 and V4), with the model's sensitivities.",
             "The commands were:", "",
-            f"- ``{modelled['command']}``", f"- ``{drawn['command']}``", "",
+            f"- ``{modelled['command']}``", f"- ``{drawn['command']}``", f"- ``{fixed['command']}``", "",
             table("mismatch at tt", ["Figure", "Mean over the samples", "Sigma over the samples", "Range",
-                                     "Model's sigma"], rows), "",
-            ("Every sample picked the same code, so the trimmed edge's spread is taken at a fixed code, as the"
-             if len(codes) == 1 else
-             "The samples picked different codes, so the trimmed edge's spread also holds the code's steps, which the"),
-            "model's is. The model carries only the spread of the units' gm, and where the transistors' spread",
-            "exceeds the model's, the rest comes from mismatch that the model leaves out, which this record does",
-            "not identify.", ""]
+                                     "Model's sigma", "Model against the samples"], rows), "",
+            "The count error's mean is its systematic part at tt, which the calibration fitted at this corner and",
+            "netlist, so it is a fit residual; its sigma is the spread that mismatch adds. The model's edge sigma",
+            f"is at a fixed code, and is compared with the edge at code {code} over the same samples. With",
+            f"{len(samples)} samples a sigma is known to about {100 / math.sqrt(2 * (len(samples) - 1)):.0f} % (one",
+            "standard error), so the agreement is a check of the model's sources at that resolution, not a proof",
+            "that it holds every one. The trimmed edge's spread holds the count error and the code's steps as",
+            "well, which the model does not predict as one figure.", ""]
     (ROOT / "doc/mismatch.rst").write_text("\n".join(page))
     (ROOT / "build/drift").mkdir(parents=True, exist_ok=True)
-    (ROOT / "build/drift/mismatch.json").write_text(json.dumps({"errors_pct": errors.tolist(), "edges_khz": edges.tolist(),
-                                                                "model": model}, indent=1) + "\n")
+    record = {"samples": {name: {"seed": sample_seed(name), "code": int(run["code"]), "f1db_khz": run["f1db_khz"],
+                                 "count_error_pct": error, "offset_mv": run["offset_mv"]}
+                          for (name, run), error in zip(samples.items(), errors)},
+              "at_code": {"code": code, "f1db_khz": at_code}, "model": model}
+    (ROOT / "build/drift/mismatch.json").write_text(json.dumps(record, indent=1) + "\n")
     return 0
+
+
+def sample_seed(folder):
+    """The seed of a mismatch sample from the folder that signoff named for it (tt_sample_20007)."""
+    found = re.fullmatch(r"\w+?_sample_(\d+)", folder)
+    if not found:
+        raise SystemExit(f"{folder} is not a sample's folder")
+    return int(found[1])
 
 
 CROSSING_SAMPLES = 5
@@ -422,13 +646,13 @@ def record_crossings_mismatch(jobs):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("job", choices=["crossings", "crossings-mismatch", "peak", "drift", "mismatch"])
+    parser.add_argument("job", choices=["crossings", "crossings-mismatch", "peak", "drift", "mismatch", "range"])
     parser.add_argument("--jobs", type=int, default=4, help="parallel runs of signoff sim (crossings-mismatch)")
     arguments = parser.parse_args()
     if arguments.job == "crossings-mismatch":
         return record_crossings_mismatch(arguments.jobs)
     return {"crossings": record_crossings, "peak": record_peak, "drift": record_drift,
-            "mismatch": record_mismatch}[arguments.job]()
+            "mismatch": record_mismatch, "range": record_range}[arguments.job]()
 
 
 if __name__ == "__main__":

@@ -1,0 +1,59 @@
+"""Known answers for the command benches' fixture: the output load and the HD3 input level."""
+
+import pytest
+
+from benches import common, hd3
+from ladder import spice
+
+
+def loads(text):
+    return [line.split()[-1] for line in text.split("\n") if line.startswith(("cloadp ", "cloadn "))]
+
+
+def test_load_is_two_picofarad_by_default(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CLOAD", raising=False)
+    assert loads(common.fixture(6)) == ["2p", "2p"]
+
+
+@pytest.mark.parametrize("word", ["1.5p", "2.5p", "2500f"])
+def test_load_from_the_bench_parameter(monkeypatch, word):
+    monkeypatch.setenv("SIGNOFF_CLOAD", word)
+    assert loads(common.fixture(6)) == [word, word]
+
+
+@pytest.mark.parametrize("word", ["", "2q", "pf", "-1p", "0", "1", "200p"])
+def test_garbled_or_absurd_load_fails(monkeypatch, word):
+    # 1 is one farad, far beyond any load the filter drives
+    monkeypatch.setenv("SIGNOFF_CLOAD", word)
+    with pytest.raises(spice.SimulationError):
+        common.fixture(6)
+
+
+@pytest.mark.parametrize("word", ["abc", "", "0", "-200", "1001", "nan"])
+def test_hd3_refuses_a_bad_level(monkeypatch, word):
+    monkeypatch.setenv("SIGNOFF_MVPP", word)
+    with pytest.raises(SystemExit) as stopped:
+        hd3.main([])
+    assert stopped.value.code == 2
+
+
+@pytest.mark.parametrize("environment, argv, amplitude", [(None, [], "0.05"), ("400", [], "0.1"), ("400", ["--mvpp", "120"], "0.03")])
+def test_hd3_drives_a_quarter_of_the_level_on_each_side(monkeypatch, tmp_path, environment, argv, amplitude):
+    if environment is None:
+        monkeypatch.delenv("SIGNOFF_MVPP", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_MVPP", environment)
+    monkeypatch.setattr(common, "trimmed_code", lambda *args: {"code": 6})
+    monkeypatch.setattr(common, "folder", lambda name: tmp_path)
+    monkeypatch.setattr(common, "head", lambda title: f"* {title}\n")
+    decks = []
+
+    def run(deck, *args, **keywords):
+        decks.append(deck)
+        raise spice.SimulationError("the deck is only read here")
+
+    monkeypatch.setattr(spice, "run", run)
+    assert hd3.main(argv) == 1
+    sources = {line.split()[0]: line for line in decks[0].split("\n") if line.startswith(("vinp ", "vinn "))}
+    assert sources["vinp"].endswith(f"sin(0 {amplitude} 2000)")
+    assert sources["vinn"].endswith(f"sin(0 -{amplitude} 2000)")
