@@ -420,6 +420,8 @@ def record_range():
             f"page. The runs started at {started:%Y-%m-%d %H:%M} UTC, outside CI, with all three integrators",
             "extracted and every other block its schematic. The commands were:", "",
             f"- ``{loaded['command']}`` (exit {loaded['code']})", f"- ``{levels['command']}`` (exit {levels['code']})", "",
+            "signoff sim exits 1 when it judges a row missed at any point of its sweep; the tables show where.",
+            "",
             "Bench trimmed ran the self-test, picked the code and took the trimmed response with each output",
             "loaded by the given capacitance to ground in place of the specification's 2 pF. The mask is the",
             "specification's rows passband_min, passband_max, stopband and edge at that corner.", "",

@@ -6,7 +6,9 @@ fault that a failing case showed, with its severity, the fix or the reason for n
 run of this project that covers it now. Cases R1 to R9 came from the first review. Cases S1 to S3
 came from a second review of the plan and the specification, checked here by the shortest simulation
 that shows them. Cases V1 to V9 came from the review of the first cut, which ran its benches under
-fixed-seed mismatch and mutated its measurement code.
+fixed-seed mismatch and mutated its measurement code. Cases W1 to W13 came from the review of the
+built specification, which ran its benches at corners, crossings, loads and mismatch seeds that it
+had not run; the figures in their rows name the run that made them.
 
 .. list-table::
    :header-rows: 1
@@ -167,3 +169,108 @@ fixed-seed mismatch and mutated its measurement code.
      - Bench counter sweeps the start edge across 13 phases of each clock and checks that the count,
        the timer and the edge count clear on the same edge (row logic_bench). The planted fault that
        opens the window one edge early fails it.
+   * - W1
+     - The nodes bench took the node conductance at 1 mHz and code 8 only. The test-mode loss string
+       hung on V2 in normal mode as an open RC line, and the off trim switches leaked at 85 C: the
+       least in-band node gain found was 54.3 dB against 60.7 dB at 1 mHz.
+     - medium
+     - The loss string has a transmission gate at each end. The trim switches are 0.42 / 0.18 um, the
+       length of least channel leakage at ff and 85 C in a sweep of lengths (doc/failures.rst, "Loss
+       in band at V2 and V3").
+     - Bench node_band: each node's gain at 20 kHz at codes 0 and 15 from its admittance, under the
+       project's rows node_band_v2_code0 to node_band_v4_code15 (at least 46 dB) at every corner and
+       in the crossings record. Known-answer tests of the gain from an admittance.
+   * - W2
+     - With negres's tail off, the growth bench read M of 0.215, 0.988 and -0.414 at tt, ss_cold and
+       ff_hot: at ss_cold the supply nudge only moved V2 and V3 to new DC values.
+     - medium
+     - The loop is nudged differentially through bench capacitors that stay in place; the energy is
+       taken about the equilibrium fitted from the ringing, over whole periods of V3.
+     - The planted fault negres_tail_off fails row selftest_m. On a copy with the fault applied,
+       ``signoff sim signoff/filter.toml growth --corner tt,ss_cold,ff_hot --samples 0`` read M of
+       0.055, 0.160 and -0.069 (three extractions, this issue's negres). Known-answer tests of a loop
+       that moves without ringing, of whole periods and of an offset equilibrium.
+   * - W3
+     - At ff, 85 C, 1.62 V with res and cap high, M was 1.526 nominal and three of eight samples fell
+       below 1.5.
+     - medium
+     - negres's pair at the bias core's length and near its inversion level, so its gm tracks the
+       constant-gm bias over temperature, with a tail of five sinks (doc/failures.rst, "M at the hot
+       crossings").
+     - ``make crossings-mismatch`` (doc/crossings_mismatch.rst): growth and trimmed at the four
+       crossings, nominal and five samples each. M was 1.60 to 2.03 over the 24 growth runs.
+       COUNT_CROSSINGS
+   * - W4
+     - doc/crossings.rst predated the growth bench's change.
+     - medium
+     - Recorded again after this issue's changes.
+     - ``make crossings`` (doc/crossings.rst), with the three integrators extracted.
+   * - W5
+     - The model's edge sigma was 39 % below the transistors'; it carried only the units' own gm spread.
+     - medium
+     - The model adds the spread that the units share through their bias (units with biases of their
+       own against units on one bias) and each capacitor array's own spread (doc/model.rst).
+     - ``make mismatch`` (doc/mismatch.rst): 30 samples at tt. MISMATCH_FIGURES Known-answer tests
+       of the model's mismatch with each source alone and with unequal units in both orders.
+   * - W6
+     - The count error at tt was quoted as if it were a spread, but it is the calibration's fit
+       residual at the same corner and netlist.
+     - low
+     - Said so where it is quoted, with the spread over mismatch samples beside it.
+     - README and datasheet, from ``make mismatch``.
+   * - W7
+     - No load range, input range or offset was given.
+     - medium
+     - The benches take the output load and the HD3 level as parameters (``--at cload=``,
+       ``--at mvpp=``), and the offset is printed by the trimmed bench.
+     - ``make range`` (doc/range.rst): the mask held at tt, ss_cold and ff_hot with 1.5, 2 and 2.5 pF a
+       side; HD3 at ss, 85 C, 1.62 V with res and cap high was -45.3 dBc at 600 mVpp and -36.5 dBc at
+       800 mVpp, and -28.1 dBc at 1000 mVpp. The offset's spread is in doc/mismatch.rst. Known-answer
+       tests of the load and level parameters and of the mask and level figures.
+   * - W8
+     - After one 27 C trim the edge drifts +2.6 % at -40 C and -3.2 % at 85 C, which was not stated
+       for a trimmed sample at the edge of the spread.
+     - medium
+     - The procedure aims at the frequency that puts the two ends of the drift equally either side of
+       20 kHz (ladder/trim.py, from the model's drift at tt), and the record follows the lowest and
+       highest trimmed samples of ``make mismatch`` over temperature.
+     - ``make drift`` (doc/drift.rst). DRIFT_FIGURES Known-answer tests of the centred target.
+   * - W9
+     - integ2's pfet loads and cascodes stood side by side, since half-width fingers fell into another
+       model bin.
+     - medium
+     - Every pfet is a whole device of the schematic's width, the two sides of each unit mirrored about
+       the row's centre (doc/failures.rst, "Split pfet loads in the drawn integrators").
+     - LVS and the phase rows of signoff/integ1.toml, integ2.toml and integ3.toml; a known-answer test
+       that every n-well diffusion of the three cells is 1.25 or 2.0 um tall.
+   * - W10
+     - The self-test benches left osc_out unloaded.
+     - low
+     - osc_out carries 54 fF: the D pin of the counter's input flop and a 300 um met1 route.
+     - Every command bench's fixture and bench nodes.
+   * - W11
+     - This page said hd3 and psrr run at every corner, gave a mutation count with no record, the PNGs
+       named no generator, and three sizing comments were wrong.
+     - low
+     - Corrected from what was run; each PNG carries its generator and source in its text chunks and
+       its caption.
+     - Rows V5 and V7 above, doc/plots.py and doc/layout_picture.py, spice/inverter.spice,
+       spice/bias.spice and spice/comparator.spice.
+   * - W12
+     - ladder/caparray.py and spice.py's value reader had no test, and the model's noise and nodes were
+       tested with equal units in one order only.
+     - low
+     - Known answers added.
+     - tests/test_caparray.py, tests/test_spice.py, tests/test_model.py (unequal units, both orders),
+       tests/test_measure.py with a recorded log in tests/cases, tests/test_record.py and
+       tests/test_fixture.py.
+   * - W13
+     - integ1 and integ3 carried estimated wire loads while integ2 was extracted, so the trim law and
+       the model were fitted to capacitances no drawn ladder has.
+     - high
+     - integ1 and integ3 are drawn by the script that draws integ2, every bench of the filter simulates
+       the three extractions, each fixed capacitor gives up its own extracted wiring, and the
+       calibration was refitted.
+     - signoff/integ1.toml and signoff/integ3.toml (DRC, LVS, extraction, their locked phase rows at
+       three corners), the planted fault integ1_dummy_tie (fails LVS), and every row of
+       signoff/filter.toml on the three extractions.

@@ -281,3 +281,33 @@ below about 8 mV on V2, where the pair's limiting does not yet slow the growth.
 The same command as above then printed M of 1.721, 1.840 and 1.696 at tt, ss_cold and ff_hot, against
 1.72, 1.82 and 1.70 from the earlier growth run, and on a copy with the fault applied 0.027, 0.140 and
 -0.108.
+
+Loss in band at V2 and V3
+-------------------------
+
+The nodes bench took each node's conductance at 1 mHz and code 8, and so missed two losses that grow
+with frequency. The test-mode loss string hung on V2 in normal mode through one switch in its middle,
+so each 3.36 Mohm half stood on V2 as an open RC line and added 0.12 nS at 20 kHz at tt. The off trim
+switches, 0.42 / 0.15 um, leaked through their channels at 85 C: at ff_hot and code 0 V3's conductance
+was 0.45 nS at 1 mHz and 0.93 nS at 16 kHz. The least in-band node gain was 54.3 dB against the 60.7 dB
+that the 1 mHz figure showed. The loss string now has a transmission gate at each end and none in the
+middle, so in normal mode no part of it hangs on V2. The switches' length was chosen from each
+length's channel conductance at zero vds at ff and 85 C: 30.8 pS at l 0.15, 26.6 pS at 0.18, 134 pS at
+0.25 and 91 pS at 1.0 (the halo implants raise the threshold of the shortest devices, so the leakage
+is not monotonic in length), and 760 pS for the thick-oxide nfet. They are now 0.42 / 0.18 um, whose
+on resistance loads a node by 8.5 pS a unit at ss_cold. Bench node_band prints each node's gain at
+20 kHz, codes 0 and 15, from its admittance, under rows of at least 46 dB.
+
+M at the hot crossings
+----------------------
+
+At ff, 85 C, 1.62 V with res and cap high, M was 1.526 nominal and 1.462 to 1.559 over eight
+fixed-seed samples, and three samples fell below the project's floor of 1.5. negres's pair ran at
+l 0.5 and 5 nA/um, deep in weak inversion, where its gm is I / (n UT), while the bias core at l 4 and
+48 nA/um sets I0 nearer moderate inversion. The pair's gm then fell faster with temperature than I0
+rose: the crossings record gave M of 2.07 to 2.09 at -40 C and 1.53 to 1.54 at 85 C. The pair is now
+1.2 / 4 um at 21 nA/um (gm/id 24), near the core's inversion level, and the tail five sinks of I0 / 5
+in place of six of I0 / 6. The growth bench then read M of 1.82, 1.79 and 1.87 at tt, ss_cold and
+ff_hot and 1.67 to 2.00 at the four crossings, nominal (``signoff sim crossings/filter.toml growth``,
+all three integrators extracted). ``make calibrate`` then refitted K from 1.1450 to 1.1484 and the
+parasitic from 177 to 178 fF.

@@ -85,17 +85,33 @@ where Z_k4 is the transimpedance from node k to V4, S_u is one unit's own input-
 P_u is the noise that the path brings to the pair, which its n_u units share. It is integrated from
 100 Hz to 100 kHz as the transistors' .noise is.
 
-Mismatch enters through the gm of each unit, spread independently by sigma_gm. With S_u the
-sensitivity d ln f1dB / d ln gm of one unit of pair u, and L_u that of the self-test's frequency
-(one half for each unit of the tau, 2 tau loop, integ1.v3 and integ2.v2, and zero otherwise)::
+Mismatch enters the model from three sources, independent of each other: each unit's gm spreads on its
+own by sigma_gm; every unit's gm moves together by sigma_common, the spread of the one bias block that
+they share; and each node's capacitance spreads by sigma_Ck, its trim array's own. With S_u the
+sensitivity d ln f1dB / d ln gm of one unit of pair u, L_u that of the self-test's frequency (one half
+for each unit of the tau, 2 tau loop, integ1.v3 and integ2.v2, and zero otherwise), S_k the sensitivity
+d ln f1dB / d ln C_k, and M_k that of the self-test's frequency (minus one half for C1 and C2, zero for
+C3)::
 
-    sigma_edge  = sigma_gm sqrt(sum over u of n_u S_u^2)
-    sigma_count = sigma_gm sqrt(sum over u of n_u (L_u - S_u)^2)
+    sigma_edge^2  = sigma_gm^2 sum over u of n_u S_u^2 + sigma_common^2 (sum over u of n_u S_u)^2
+                    + sum over k of (sigma_Ck S_k)^2
+    sigma_count^2 = sigma_gm^2 sum over u of n_u (L_u - S_u)^2 + sigma_common^2 (sum over u of n_u (L_u - S_u))^2
+                    + sum over k of (sigma_Ck (M_k - S_k))^2
 
-sigma_edge is the spread of the -1 dB frequency at the trimmed code, and sigma_count that of the count
-error (predicted less simulated edge). The edge is the absolute -1 dB frequency, so the input pair and
-the terminations move it through the passband gain as well as through Gm/C, and the single-unit
-sensitivities at tt range from -1.14 (each termination) to +1.22 (integ2.v2).
+sigma_edge is the spread of the -1 dB frequency at a fixed code, and sigma_count that of the count
+error (predicted less simulated edge). A spread that every unit shares moves the count and the edge
+nearly alike, so it adds much to sigma_edge and little to sigma_count. The edge is the absolute -1 dB
+frequency, so the input pair and the terminations move it through the passband gain as well as
+through Gm/C, and the single-unit sensitivities at tt range from -1.14 (each termination) to +1.22
+(integ2.v2).
+
+What the model's mismatch does not hold: the offsets of the units and the cmfb (which move operating
+points, not gm, to first order), the spread of the test-mode loss and of negres (which move M, not
+f_osc, to first order), and any correlation between sources. ``make mismatch`` (doc/mismatch.rst)
+compares the model's sigma_edge with the transistors' edge at a fixed code and its sigma_count with
+the trimmed count error over the same fixed-seed samples at tt. Agreement there within 20 % tests the
+sum of the sources at tt, to the resolution of the sample count; it does not test each source on its
+own, the other corners, or the tails of the distribution.
 
 Parameters
 ----------
@@ -129,19 +145,26 @@ are held at vcm.
      - the noise current into the held node, shared equally by the node's units and referred to their
        inputs by gm
    * - sigma_gm
-     - 100 separate gm_unit instances, each with its own cmfb, outputs held, mismatch on with seed 11
-       in that deck alone
+     - 100 separate gm_unit instances on one bias block, each with its own cmfb, outputs held, mismatch
+       on with seed 11 in that deck alone
      - sample standard deviation (n - 1) over the mean of their gm at 1 kHz
+   * - sigma_common
+     - 60 gm_unit instances, each with a bias block and cmfb of its own, in six decks of ten (seeds 12
+       to 17)
+     - the spread of their gm less that of units on one bias, in power: sqrt(s_separate^2 - sigma_gm^2)
+   * - sigma_Ck
+     - 20 copies of each trim array at the code, mismatch on with seed 31, each across its own AC source
+     - sample standard deviation (n - 1) of each copy's capacitance at 20 kHz, over the node's C_k
 
 C_k and G_k come from the simulation of the whole node, not from a sum of parts. They hold the array
-at the code, the estimated wire loads of integ1 and integ3, integ2's extracted wiring, the drains of
+at the code, the three integrators' extracted wiring and the top level's wire estimates, the drains of
 the node's units and the gates of the units that read it, the cmfb's inputs and feed-forward
 capacitors, negres, the test-mode loss and its gate, the kick capacitor and its buffer, the comparator
 and, at V4, the fixture's 2 pF loads. G_k rises above a few kilohertz (0.56 nS at 10 Hz and 0.70 nS
 at 20 kHz at V2, tt), so the model keeps both as tables. Every unit of a node has the same share of
 the node's noise. At tt the noise power of V2 was within 1.7 % of four lone units' (at 100 kHz, and
 within 0.02 % below 10 kHz) and that of V4 within 0.01 % of two, so the cmfb, negres and the loss add
-little. sigma_gm is taken on schematic units and applied to integ2's drawn units too.
+little. sigma_gm, sigma_common and sigma_Ck are taken on schematic blocks and applied to the drawn ones too.
 
 The bench also simulates a lone schematic unit (its gm, output conductance, input capacitance and a
 thermal and flicker fit of its input-referred noise) and each schematic array alone at the code and at

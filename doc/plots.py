@@ -96,16 +96,25 @@ def selftest():
 
 
 def drift():
+    """The trimmed edge over temperature after one 27 C trim: each process corner at its code, and the
+    lowest and highest trimmed samples of make mismatch, with the edge row's limits."""
     record = json.loads(DRIFT.read_text())
     fig, axes = figure()
     for process, curve in record["model"].items():
-        axes.plot(curve["celsius"], curve["drift_pct"], marker=".", label=f"{PROCESSES[process]}, model")
+        axes.plot(curve["celsius"], curve["f1db_khz"], marker=".", label=f"{PROCESSES[process]}, model")
     for process, points in record["transistors"].items():
-        axes.plot(points["celsius"], points["drift_pct"], "kx", markersize=8)
+        axes.plot(points["celsius"], points["f1db_khz"], "kx", markersize=8)
+    for which, sample in record.get("extremes", {}).items():
+        axes.plot(record["model"]["tt"]["celsius"], sample["model_f1db_khz"], linestyle="--", marker=".",
+                  label=f"tt, {which} trimmed sample, model")
+        axes.plot([float(t) for t in sample["transistors"]], [run["f1db_khz"] for run in sample["transistors"].values()],
+                  "kx", markersize=8)
     axes.plot([], [], "kx", label="transistors")
+    for limit in (19.0, 21.0):
+        axes.axhline(limit, color="r", linewidth=0.8)
     axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("edge drift from the 27 C trim (%)")
-    axes.legend(fontsize=8)
+    axes.set_ylabel("trimmed -1 dB frequency (kHz)")
+    axes.legend(fontsize=7)
     save(fig, "drift.png", DRIFT)
 
 

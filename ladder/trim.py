@@ -13,9 +13,9 @@ CALIBRATION = ROOT / "ladder/calibration.json"
 TEST_CODE = 8
 SATURATED = 0xFFFF
 LOWEST_HZ, HIGHEST_HZ = 10e3, 26e3
-# The edge drifts by DRIFT_COLD at -40 C and DRIFT_HOT at 85 C from a 27 C trim (the model at tt in the
+# The edge drifts by DRIFT_COLD at -40 C and DRIFT_HOT at 85 C from a 27 C trim (the model at tt, code 6, in the
 # drift record). The trim aims that much off 20 kHz that the two ends lie equally far either side of it.
-DRIFT_COLD, DRIFT_HOT = 0.0257, -0.0321
+DRIFT_COLD, DRIFT_HOT = 0.0258, -0.0318
 TARGET_HZ = 2 * prototype.EDGE_HZ / (2 + DRIFT_COLD + DRIFT_HOT)
 MIM_DENSITY = 2.0e-15
 MIM_EDGE_UM = 0.15

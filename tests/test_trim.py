@@ -73,7 +73,8 @@ def test_choice_clamps_at_the_ends_of_the_range():
 def test_the_target_centres_the_drift_on_the_edge():
     cold, hot = trim.TARGET_HZ * (1 + trim.DRIFT_COLD), trim.TARGET_HZ * (1 + trim.DRIFT_HOT)
     assert cold - prototype.EDGE_HZ == near(prototype.EDGE_HZ - hot, 1e-12)
-    assert trim.TARGET_HZ == near(20e3 * 2 / (2 + 0.0257 - 0.0321), 1e-12)
+    # +2.58 % at -40 C and -3.18 % at 85 C: 40 kHz / 1.9940 = 20.0602 kHz
+    assert trim.TARGET_HZ == near(20060.18, 1e-6)
     # codes 6 and 7 predict 20.13 and 19.94 kHz: 20 kHz lies nearer code 7, the centred target nearer code 6
     capacitances = [1e-12 * (1 + 0.01 * code) for code in range(16)]
     f_osc = 20.13e3 * 1.06 / (1.2 * 1.08)
