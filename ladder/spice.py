@@ -1,5 +1,6 @@
 """ngspice in batch mode, one run folder a worker, one thread a run."""
 
+import math
 import os
 import re
 import subprocess
@@ -113,7 +114,10 @@ def read_table(path, columns):
     rows = [line.split() for line in Path(path).read_text().split("\n") if line.strip()]
     if not rows or any(len(row) != 2 * columns for row in rows):
         raise SimulationError(f"{path}: expected {columns} vectors a row")
-    return [[float(row[0]) for row in rows]] + [[float(row[2 * k + 1]) for row in rows] for k in range(columns)]
+    found = [[float(row[0]) for row in rows]] + [[float(row[2 * k + 1]) for row in rows] for k in range(columns)]
+    if not all(math.isfinite(value) for column in found for value in column):
+        raise SimulationError(f"{path}: a value is not finite")
+    return found
 
 
 def read_complex_table(path):

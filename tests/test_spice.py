@@ -220,8 +220,6 @@ def test_corners_are_the_signoff_corners():
         assert corner.get("res", "typ") == corner.get("cap", "typ") == passives
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: read_table takes nan and inf as numbers; every caller but "
-                   "ladder/gmid.py checks its columns for finite values")
 @pytest.mark.parametrize("word", ["nan", "inf"])
 def test_table_with_a_value_that_is_not_finite_fails(tmp_path, word):
     path = tmp_path / "table.txt"
