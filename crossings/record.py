@@ -16,7 +16,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "crossings/filter.toml"
-BENCHES = ["nodes", "cmfb", "startup", "trimmed"]
+BENCHES = ["nodes", "node_band", "cmfb", "startup", "trimmed"]
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
 
 
@@ -126,7 +126,8 @@ def record_crossings():
             "page. Each bench below was run once at each crossing through signoff, outside CI, with the command",
             "``signoff sim crossings/filter.toml BENCH --corner CROSSING --samples 0 -j 1`` from the project's root.",
             f"The runs started at {started:%Y-%m-%d %H:%M} UTC. The benches are the shortest that exercise each block:",
-            "nodes (the transconductors and the bias), cmfb (the common-mode loops), startup (the bias start-up) and",
+            "nodes (the transconductors and the bias), node_band (each node's gain at 20 kHz, codes 0 and 15),",
+            "cmfb (the common-mode loops), startup (the bias start-up) and",
             "trimmed (the self-test with negres, the comparator and the counter, then the trimmed response). The",
             "figures are as the benches printed them, and a bench that fails is recorded with what signoff said.",
             "signoff sim also judges edge_tt, which the specification holds at tt alone, at the crossing it is",
@@ -141,7 +142,8 @@ def record_crossings():
         rows.append(["status"] + [status(results[bench, corner]) for corner in names])
         page += [table(bench, ["Figure"] + names, rows), ""]
     (ROOT / "doc/crossings.rst").write_text("\n".join(page))
-    return 1 if any(result["code"] for result in results.values()) else 0
+    # a row that signoff judges missed is recorded on the page; a run with no figures is a failure
+    return 1 if any(not result["figures"] for result in results.values()) else 0
 
 
 def record_peak():

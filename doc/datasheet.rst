@@ -108,10 +108,15 @@ Operating conditions
      -
      - kohm
    * - Load, each output to vss
-     -
+     - 1.5
      - 2
-     -
+     - 2.5
      - pF
+   * - Input, differential, for HD3 of at most -36 dBc
+     -
+     - 200
+     - 800
+     - mVpp
    * - Input common mode
      -
      - vcm
@@ -130,17 +135,32 @@ The characteristics are taken after trim, with the code found by the test proced
 own supply and temperature. The corners are tt (27 C, 1.80 V), ss_cold (ss, -40 C, 1.62 V, res and
 cap high) and ff_hot (ff, 85 C, 1.98 V, res and cap low). Mismatch rows add five fixed-seed samples at
 each corner. HD3 is taken at tt only, and supply rejection over ten fixed-seed mismatch samples at tt
-alone. Noise is an estimate from ``.noise``. Every block is simulated as transistors, with integ2
-extracted from its layout and the other blocks from their schematics with estimated wire loads.
+alone. Noise is an estimate from ``.noise``. Every block is simulated as transistors, with the three
+integrators extracted from their layouts, the other blocks from their schematics, and estimated wire
+loads between the integrators at the top level.
 
 .. include:: characteristics.rst
 
 The figures at the crossings of process, temperature, supply and passives are recorded in
-doc/crossings.rst, and the peak states with the devices' saturation margins in doc/peak.rst.
+doc/crossings.rst and, with five mismatch samples at each, in doc/crossings_mismatch.rst; the peak
+states with the devices' saturation margins in doc/peak.rst.
+
+Load, input range and offset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From ``make range`` (doc/range.rst, transistors, the three integrators extracted): with 1.5, 2 and
+2.5 pF on each output the trimmed response met the mask (passband, stopband and edge rows) at tt,
+ss_cold and ff_hot. The edge moves with the load, from 19.968 kHz at 1.5 pF to 19.771 kHz at 2.5 pF at
+tt, and the gain at 120 kHz from -40.6 to -41.7 dB. Loads outside 1.5 to 2.5 pF were not run. At ss,
+85 C, 1.62 V with res and cap high, where the cascodes' margins are least, HD3 at 2 kHz was -67.6 dBc
+at 200 mVpp differential, -45.3 dBc at 600 mVpp and -36.5 dBc at 800 mVpp, and -28.1 dBc at
+1000 mVpp, so the input range for HD3 of at most -36 dBc is 800 mVpp differential. Over the 30
+fixed-seed mismatch samples of ``make mismatch`` at tt, the differential output offset had a sigma of
+8.85 mV and ranged from -19.7 to +15.4 mV; the nominal netlist has none.
 
 .. figure:: response.png
 
-   Trimmed magnitude response at the three corners with the mask (transistors, integ2 extracted,
+   Trimmed magnitude response at the three corners with the mask (transistors, integrators extracted,
    the run named under Electrical characteristics), drawn by doc/plots.py.
 
 .. figure:: noise.png
@@ -173,12 +193,14 @@ The code follows from the count by
 
     f_osc     = 16 f_clk / count
     f_pred(k) = K f_osc C(8) / C(k)
-    code      = the k of 0 to 15 whose f_pred(k) is nearest 20 kHz
+    code      = the k of 0 to 15 whose f_pred(k) is nearest f_target = 20.060 kHz
 
 where C(k) is the differential capacitance of the C1 array at code k, read from its netlist, plus a
-fixed node capacitance of 68 fF, and K = 1.14174. K and the fixed capacitance are fitted by
-``make calibrate`` on the netlist that the acceptance benches simulate, and they must be fitted again
-whenever a block or integ2's layout changes. The procedure is ladder/trim.py
+fixed node capacitance of 178 fF, and K = 1.14839. K and the fixed capacitance are fitted by
+``make calibrate`` on the netlist that the acceptance benches simulate (the three integrators
+extracted), and they must be fitted again whenever a block or an integrator's layout changes. The
+target lies 0.30 % above 20 kHz so that, after a trim at 27 C, the model's drift at tt (+2.58 % at
+-40 C and -3.18 % at 85 C) puts the two ends of the range equally far either side of 20 kHz. The procedure is ladder/trim.py
 (``python3 -m ladder.trim COUNT --clock HZ``).
 
 The procedure returns no code and raises an error in three cases:
@@ -200,7 +222,7 @@ The procedure returns no code and raises an error in three cases:
      - the oscillation is outside the range that the trim can correct
      - reject the die
 
-At a 1 MHz tester clock the typical count is 1007 (f_osc 15.89 kHz), which picks code 6. The count
+At a 1 MHz tester clock the typical count is 1014 (f_osc 15.78 kHz), which picks code 6. The count
 error, the difference between the edge that the count predicts and the trimmed edge, is listed under
 Electrical characteristics. At a 20 MHz clock the count is twenty times larger and the timeout
 (3.3 ms) still exceeds the slowest accepted measurement.
@@ -208,7 +230,7 @@ Electrical characteristics. At a 20 MHz clock the count is twenty times larger a
 .. figure:: selftest.png
 
    Self-test at tt and code 8: V3 (differential) and osc_out from test_en's rising edge at 60 us until
-   done (transistors, integ2 extracted, the run named under Electrical characteristics), drawn by
+   done (transistors, integrators extracted, the run named under Electrical characteristics), drawn by
    doc/plots.py.
 
 Trim table
@@ -232,10 +254,13 @@ because the constant-gm bias makes Gm track 1/R while the MIM capacitors barely 
 Layout, area and supply current
 -------------------------------
 
-The three integrators are drawn (layout/integrator.py) and extracted, and each passes DRC and LVS in
-its own ``signoff run signoff/integN.toml``. Together they take 113,153 um2. The bias, negres, the
-comparator, the gates and the test-mode loss are not drawn yet, so the filter's area is not known
-from a layout.
+The three integrators are drawn (layout/integrator.py) and extracted, and each passes DRC with zero
+errors and LVS in its own ``signoff run signoff/integN.toml``. signoff's DRC notes that antenna rules
+are not run, and that density rules run only on cells marked for them, which these cells are not. The
+three integrators, the ladder's drawn part, take 113,153 um2 together. The bias, negres, the
+comparator, the transmission gates, the kick buffer, the test-mode loss and the top-level wiring are
+not drawn yet, so the filter's whole area is not known from a layout; the top level carries
+estimated wire loads between the integrators (16 fF a side on V2, 24 fF on V3 and 13 fF on V4).
 
 .. list-table::
    :header-rows: 1

@@ -5,6 +5,8 @@ the procedure's calibration. Run it with `make tables` after `make check`."""
 import csv
 import datetime
 import json
+import re
+import statistics
 import sys
 from pathlib import Path
 
@@ -121,8 +123,49 @@ def characteristics():
             + "; ".join(run_name(ROOT / "build/signoff" / cell) for cell in INTEGRATORS) + ". Typical is the tt corner without mismatch, and minimum and maximum are taken "
             "over every corner and fixed-seed mismatch sample that the row lists.", "",
             table("Electrical characteristics", ["Parameter", "Min", "Typ", "Max", "Unit", "Over", "Source"], rows,
-                  [30, 8, 8, 8, 6, 22, 18])]
+                  [30, 8, 8, 8, 6, 22, 18]), "",
+            "The count error below is signed, from the predicted and simulated edges that bench trimmed printed in "
+            "the same run. At tt the nominal figure is a residual of the calibration, which was fitted at that "
+            "corner on the same netlist; the mean over a corner's samples is the error's systematic part there, "
+            "and their sigma the spread that mismatch adds.", "",
+            count_error_table(FILTER / "spec/trimmed")]
     (ROOT / "doc/characteristics.rst").write_text("\n".join(page))
+
+
+def count_errors(folder):
+    """The signed count error, predicted less simulated -1 dB frequency in percent, of every run of bench
+    trimmed in a run folder: {corner: (nominal, [samples])}."""
+    found = {}
+    logs = sorted(Path(folder).glob("*/command.log"))
+    if not logs:
+        raise SystemExit(f"{folder} holds no run of bench trimmed")
+    for log in logs:
+        printed = dict(re.findall(r"^(\w+) = (\S+)\s*$", log.read_text(errors="replace"), re.M))
+        try:
+            predicted, simulated = float(printed["predicted_khz"]), float(printed["f1db_khz"])
+        except (KeyError, ValueError):
+            raise SystemExit(f"{log} gives no predicted and simulated edge") from None
+        if not simulated > 0 or not predicted > 0:
+            raise SystemExit(f"{log} gives an edge that is not above zero")
+        corner, _, sample = log.parent.name.partition("_sample_")
+        nominal, samples = found.setdefault(corner, [None, []])
+        error = (predicted - simulated) / simulated * 100
+        if sample:
+            samples.append(error)
+        else:
+            found[corner][0] = error
+    return {corner: (nominal, samples) for corner, (nominal, samples) in found.items()}
+
+
+def count_error_table(folder):
+    rows = []
+    for corner, (nominal, samples) in count_errors(folder).items():
+        if nominal is None or len(samples) < 2:
+            raise SystemExit(f"{folder}: {corner} lacks its nominal run or two mismatch samples")
+        rows.append([corner, f"{nominal:+.3f}", str(len(samples)), f"{statistics.mean(samples):+.3f}",
+                     f"{statistics.stdev(samples):.3f}", f"{min(samples):+.3f} to {max(samples):+.3f}"])
+    return table("Count error, predicted less simulated -1 dB frequency (%)",
+                 ["Corner", "Nominal", "Samples", "Mean over the samples", "Sigma over the samples", "Range"], rows)
 
 
 def trim_table():
