@@ -28,6 +28,15 @@ def header_at(celsius, seed=0):
     return str(common.edited_header(common.folder("trim_header") / f"trim_header_{celsius:g}.spice", edits))
 
 
+def mask_figures(code, name):
+    """The -1 dB frequency, the least and greatest passband gain and the gain at 120 kHz of the response
+    at a code."""
+    run = common.response(code, name)
+    frequency, gain = run["frequency"], 20 * np.log10(np.abs(run["response"]))
+    least, greatest = measure.passband(frequency, gain)
+    return measure.edge(frequency, gain), least, greatest, measure.gain_at(frequency, gain, STOPBAND_HZ)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--seed", type=int, default=0, help="the mismatch sample's seed, 0 for none")
@@ -52,11 +61,7 @@ def main(argv=None):
         found = common.trimmed_code("trim_test_mode")
         trimmed = common.trimmed_edge(found["code"], "trim_response")
         os.environ["SIGNOFF_HEADER"] = header_at(celsius, args.seed) if args.seed else corner_header
-        run = common.response(found["code"], "corner_response")
-        frequency, gain = run["frequency"], 20 * np.log10(np.abs(run["response"]))
-        edge = measure.edge(frequency, gain)
-        least, greatest = measure.passband(frequency, gain)
-        stopband = measure.gain_at(frequency, gain, STOPBAND_HZ)
+        edge, least, greatest, stopband = mask_figures(found["code"], "corner_response")
     except (spice.SimulationError, ValueError) as error:
         print(f"drift: {error}", file=sys.stderr)
         return 1
@@ -78,11 +83,7 @@ def at_code(code, celsius, seed, corner_header):
     try:
         if seed:
             os.environ["SIGNOFF_HEADER"] = header_at(celsius, seed)
-        run = common.response(code, "code_response")
-        frequency, gain = run["frequency"], 20 * np.log10(np.abs(run["response"]))
-        edge = measure.edge(frequency, gain)
-        least, greatest = measure.passband(frequency, gain)
-        stopband = measure.gain_at(frequency, gain, STOPBAND_HZ)
+        edge, least, greatest, stopband = mask_figures(code, "code_response")
     except (spice.SimulationError, ValueError) as error:
         print(f"drift: {error}", file=sys.stderr)
         return 1

@@ -333,16 +333,22 @@ def mismatch_header(folder, seed=MISMATCH_SEED):
     return f'.include "{path}"\n'
 
 
-def mismatch_deck(folder, count=MISMATCH_UNITS):
-    """Separate instances of the unit under mismatch, each with its own cmfb, all driven from one input."""
-    lines = _controls(0) + ["vdrivep drivep hold dc 0 ac 0.5", "vdriven driven hold dc 0 ac 0.5 180"]
-    for k in range(count):
-        lines += _unit(f"unit{k}", ("drivep", "driven"), ("hold", "hold"))
+def _gm_control(count):
+    """Each unit's gm at 1 kHz, from the currents into its held outputs, printed as unitK_gm."""
     control = ["save " + " ".join(f"vsense_unit{k}_p#branch vsense_unit{k}_n#branch" for k in range(count)),
                "ac lin 1 1k 1k"]
     for k in range(count):
         control += [f"let gm{k} = real((vsense_unit{k}_p#branch - vsense_unit{k}_n#branch) / 2)",
                     f"echo unit{k}_gm = $&gm{k}"]
+    return control
+
+
+def mismatch_deck(folder, count=MISMATCH_UNITS):
+    """Separate instances of the unit under mismatch, each with its own cmfb, all driven from one input."""
+    lines = _controls(0) + ["vdrivep drivep hold dc 0 ac 0.5", "vdriven driven hold dc 0 ac 0.5 180"]
+    for k in range(count):
+        lines += _unit(f"unit{k}", ("drivep", "driven"), ("hold", "hold"))
+    control = _gm_control(count)
     head = common.head("model block: separate units under mismatch")
     head = head.replace(spice.signoff_header(), mismatch_header(folder))
     return head + "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n"
@@ -360,11 +366,7 @@ def bias_mismatch_deck(folder, count, seed):
         lines += [f"ehold{k} hold{k} 0 vcm{k} 0 1",
                   f"vdrive{k}p drive{k}p hold{k} dc 0 ac 0.5", f"vdrive{k}n drive{k}n hold{k} dc 0 ac 0.5 180"]
         lines += _unit(f"unit{k}", (f"drive{k}p", f"drive{k}n"), (f"hold{k}", f"hold{k}"), bias=str(k))
-    control = ["save " + " ".join(f"vsense_unit{k}_p#branch vsense_unit{k}_n#branch" for k in range(count)),
-               "ac lin 1 1k 1k"]
-    for k in range(count):
-        control += [f"let gm{k} = real((vsense_unit{k}_p#branch - vsense_unit{k}_n#branch) / 2)",
-                    f"echo unit{k}_gm = $&gm{k}"]
+    control = _gm_control(count)
     head = common.head("model block: separate biases under mismatch, one unit each")
     head = head.replace(spice.signoff_header(), mismatch_header(folder, seed))
     return head + "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n"

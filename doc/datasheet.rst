@@ -242,14 +242,23 @@ Temperature drift
 -----------------
 
 The code is set once at 27 C. The edge then follows the res_high_po degeneration over temperature,
-because the constant-gm bias makes Gm track 1/R while the MIM capacitors barely move.
+because the constant-gm bias makes Gm track 1/R while the MIM capacitors barely move. The procedure
+aims the trim at 20.060 kHz, 0.30 % above 20 kHz, so that the model's drift at tt (+2.58 % at -40 C,
+-3.18 % at 85 C) leaves the two ends of the range equally far either side of 20 kHz. The code's step
+(up to 6.3 %) and mismatch still spread the trimmed edge about that aim. The lowest and highest
+trimmed samples of ``make mismatch`` (19.633 and 20.154 kHz at 27 C) were followed over temperature:
+on the transistors the lowest read 19.072 kHz at 85 C and the highest 20.762 kHz at -40 C, and both
+met the mask (passband gain at least -0.727 dB to 18 kHz, at most -40.0 dB at 120 kHz) at -40 and
+85 C. Between those ends the edge follows the model's curve below.
 
 .. include:: drift.rst
 
 .. figure:: drift.png
 
-   Edge drift from a single 27 C trim at each process corner: the model's curve and the transistors'
-   spot checks at -40 and 85 C, from ``make drift``, drawn by doc/plots.py.
+   Trimmed -1 dB frequency from a single 27 C trim at each process corner and for the lowest and
+   highest trimmed samples at tt: the model's curves (the samples' carried by the model's drift at tt)
+   and the transistors' spot checks at -40 and 85 C, with the edge row's limits of 19 and 21 kHz, from
+   ``make drift``, drawn by doc/plots.py.
 
 Layout, area and supply current
 -------------------------------

@@ -198,8 +198,9 @@ had not run; the figures in their rows name the run that made them.
        constant-gm bias over temperature, with a tail of five sinks (doc/failures.rst, "M at the hot
        crossings").
      - ``make crossings-mismatch`` (doc/crossings_mismatch.rst): growth and trimmed at the four
-       crossings, nominal and five samples each. M was 1.60 to 2.03 over the 24 growth runs.
-       COUNT_CROSSINGS
+       crossings, nominal and five samples each. M was 1.60 to 2.03 over the 24 growth runs, and at ff, 85 C,
+       1.62 V with res and cap high 1.688 nominal and 1.615 to 1.709 over the samples. Every trimmed run
+       gave osc_start (0.18 to 0.53 ms), and the count error stayed at most 0.79 %.
    * - W4
      - doc/crossings.rst predated the growth bench's change.
      - medium
@@ -210,7 +211,9 @@ had not run; the figures in their rows name the run that made them.
      - medium
      - The model adds the spread that the units share through their bias (units with biases of their
        own against units on one bias) and each capacitor array's own spread (doc/model.rst).
-     - ``make mismatch`` (doc/mismatch.rst): 30 samples at tt. MISMATCH_FIGURES Known-answer tests
+     - ``make mismatch`` (doc/mismatch.rst): 30 samples at tt. The model's edge sigma at
+       a fixed code was 0.851 % against the transistors' 0.738 % (+15 %), and its count-error sigma
+       0.418 % against 0.457 % (-9 %). Known-answer tests
        of the model's mismatch with each source alone and with unequal units in both orders.
    * - W6
      - The count error at tt was quoted as if it were a spread, but it is the calibration's fit
@@ -234,7 +237,10 @@ had not run; the figures in their rows name the run that made them.
      - The procedure aims at the frequency that puts the two ends of the drift equally either side of
        20 kHz (ladder/trim.py, from the model's drift at tt), and the record follows the lowest and
        highest trimmed samples of ``make mismatch`` over temperature.
-     - ``make drift`` (doc/drift.rst). DRIFT_FIGURES Known-answer tests of the centred target.
+     - ``make drift`` (doc/drift.rst). The lowest trimmed sample (19.633 kHz at 27 C)
+       read 20.127 kHz at -40 C and 19.072 kHz at 85 C on the transistors (the model's drift gives
+       19.009), the highest (20.154 kHz) 20.762 and 19.495 kHz; both met the mask at both ends, the
+       least passband gain being -0.727 dB. Known-answer tests of the centred target.
    * - W9
      - integ2's pfet loads and cascodes stood side by side, since half-width fingers fell into another
        model bin.

@@ -310,4 +310,6 @@ rose: the crossings record gave M of 2.07 to 2.09 at -40 C and 1.53 to 1.54 at 8
 in place of six of I0 / 6. The growth bench then read M of 1.82, 1.79 and 1.87 at tt, ss_cold and
 ff_hot and 1.67 to 2.00 at the four crossings, nominal (``signoff sim crossings/filter.toml growth``,
 all three integrators extracted). ``make calibrate`` then refitted K from 1.1450 to 1.1484 and the
-parasitic from 177 to 178 fF.
+parasitic from 177 to 178 fF. Over five fixed-seed samples at each crossing (``make crossings-mismatch``) M was 1.60
+to 2.03, at ff, 85 C, 1.62 V 1.615 to 1.709, and every trimmed sample started its oscillation and
+counted within 0.79 % of its edge.

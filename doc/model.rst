@@ -4,8 +4,8 @@ Model
 The model (``ladder/model.py``) is the leapfrog's state equations, filled in with parameters that
 bench ``model`` (``benches/model.py``) takes from block simulations at the same corner and trim code.
 At each corner the bench runs the self-test, takes the code that the test procedure picks, simulates
-the blocks at that code through signoff's header and netlist (integ2 as extracted from its layout,
-every other block as its schematic), writes the parameters to ``model_parameters.json`` in its run
+the blocks at that code through signoff's header and netlist (the three integrators as extracted from
+their layouts, every other block as its schematic), writes the parameters to ``model_parameters.json`` in its run
 folder, and prints the model's figures. It then simulates the transistors' trimmed response at that
 code, exactly as bench ``trimmed`` does, and prints the model's -1 dB frequency against it. Like every
 bench that trims, it fails on a calibration fitted on another netlist.
@@ -173,78 +173,12 @@ code 8. These are printed with the figures and do not enter the model.
 Figures
 -------
 
-The figures below are from ``signoff sim signoff/filter.toml model --corner CORNER -j 1`` (signoff
-1.6c) at each corner, with integ2 extracted from its layout. The model's -1 dB frequency is read from
-its gain at the points of the transistors' sweep (40 a decade), as the transistors' is, and the
-model's stopband is its gain at 120 kHz.
+The figures below are from bench model at each corner of the sign-off's run, with the three
+integrators extracted from their layouts. The model's -1 dB frequency is read from its gain at the
+points of the transistors' sweep (40 a decade), as the transistors' is, and the model's stopband is
+its gain at 120 kHz.
 
-.. list-table:: model and transistors, trimmed
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_cold
-     - ff_hot
-   * - code
-     - 6
-     - 2
-     - 11
-   * - -1 dB frequency, model (kHz)
-     - 19.917
-     - 20.523
-     - 19.953
-   * - -1 dB frequency, transistors (kHz)
-     - 19.914
-     - 20.520
-     - 19.950
-   * - model against transistors (%)
-     - 0.016
-     - 0.013
-     - 0.014
-   * - gain at 120 kHz, model (dB)
-     - -41.24
-     - -40.31
-     - -41.25
-   * - gain at 120 kHz, transistors (dB)
-     - -41.29
-     - -40.36
-     - -41.29
-   * - noise, model (uVrms)
-     - 90.59
-     - 86.25
-     - 93.17
-   * - noise, transistors (uVrms)
-     - 90.82
-     - 86.65
-     - 93.25
-   * - gain error, model (dB)
-     - -0.0087
-     - -0.0088
-     - -0.0096
-   * - node gain V2, V3, V4 (dB)
-     - 61.0, 64.4, 66.1
-     - 61.0, 64.0, 66.0
-     - 60.6, 63.0, 64.7
-   * - C of V2, V3, V4 (pF)
-     - 4.132, 7.929, 4.052
-     - 3.781, 7.152, 3.565
-     - 4.487, 8.708, 4.534
-   * - gm of a schematic unit, of integ2's (nA/V)
-     - 627.4, 625.3
-     - 584.6, 582.1
-     - 690.1, 688.6
-   * - sigma_gm (%)
-     - 0.16
-     - 0.19
-     - 0.14
-   * - sigma of the edge (%)
-     - 0.43
-     - 0.51
-     - 0.37
-   * - sigma of the count error (%)
-     - 0.41
-     - 0.50
-     - 0.36
+.. include:: model_figures.rst
 
 The design review's case R1 (node losses of 0.04, 0.02 and 0.02 of gm at V2, V3 and V4, every
 capacitor scaled together to put the edge at 20.0 kHz) gives -37.93 dB at 120 kHz in the model, as
@@ -254,10 +188,9 @@ The sensitivities behind the mismatch figures were checked on the transistors at
 unit's degeneration lengthened by 1 % (its gm 0.77 % lower). For integ3's termination the trimmed
 response's edge rose by 0.82 % (the model: 0.88 %) and the self-test's count did not move. For
 integ1's V3 feedback unit the edge rose by 0.29 % (the model: 0.28 %) and the count rose by 4 in 1007,
-so f_osc fell by 0.40 %. Over the five fixed-seed mismatch samples of the README's run the count
-error's sigma was 0.21 %, 0.32 % and 0.22 %, about half the model's. Five samples pin a sigma down
-only to about a factor of two, and the spread of gm between the units of one integrator under six
-seeds, measured in place in the node decks, was 0.18 %, so the difference is not in sigma_gm.
+so f_osc fell by 0.40 %. Those checks ran before integ1 and integ3 were drawn. The mismatch figures
+are compared with the transistors over 30 fixed-seed samples at tt in doc/mismatch.rst: the model's
+edge sigma lay 15 % above the transistors' and its count-error sigma 9 % below.
 
 Another temperature or code
 ---------------------------

@@ -33,7 +33,9 @@ xi3 v3p v3n outp outn outp outn t0 t1 t2 t3 cmo3 pgate3 nbias ncas pcas vcm vdd 
 * test-mode loss
 * 4 / gm across v2 in place of the termination's 1 / gm. the lighter damping cuts the pull of negres's
 * limiting on f_osc and its spread over corners. the loss is the same poly as the bias resistor that
-* sets i0, so m moves only with the bias's inversion level (1.70 to 1.83 over the corners)
+* sets i0, so m moves only with the bias's inversion level. the growth bench read m of 1.79 to 1.87 at
+* tt, ss_cold and ff_hot, and 1.60 to 2.03 at the four crossings, nominal and five mismatch samples each
+* (make crossings-mismatch, the three integrators extracted)
 * 2 x 6 x 560 um (6.72 mohm at tt). a switch at each end leaves none of the string on v2 in normal
 * mode, where its area capacitance would load v2 as an open rc line
 xglossp v2p lossp test_en test_enb vdd vss tgate

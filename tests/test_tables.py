@@ -56,3 +56,29 @@ def test_empty_folder_or_too_few_samples_fail(tmp_path):
     run(tmp_path, "tt_sample_1", 20.0, 20.0)
     with pytest.raises(SystemExit):
         tables.count_error_table(tmp_path)
+
+
+def test_model_table_from_the_logs(tmp_path, monkeypatch):
+    names = {name for _, group, _ in tables.MODEL_FIGURES for name in group}
+    for k, corner in enumerate(tables.CORNERS):
+        (tmp_path / corner).mkdir()
+        values = {name: 1.5 + k for name in names} | {"code": 6 + k, "f1db_khz": 19.8897 + k}
+        (tmp_path / corner / "command.log").write_text("".join(f"{name} = {value}\n" for name, value in values.items()))
+    written = {}
+    monkeypatch.setattr(tables, "run_name", lambda folder: "the run")
+    monkeypatch.setattr(tables, "ROOT", tmp_path)
+    (tmp_path / "doc").mkdir()
+    tables.model_table(tmp_path)
+    text = (tmp_path / "doc/model_figures.rst").read_text()
+    assert "   * - code\n     - 6\n     - 7\n     - 8\n" in text
+    assert "     - 19.89, 1.5\n" in text and "     - 21.89, 3.5\n" in text
+
+
+@pytest.mark.parametrize("log", ["code = 6\n", "code = six\n"])
+def test_model_table_refuses_a_missing_or_garbled_figure(tmp_path, monkeypatch, log):
+    for corner in tables.CORNERS:
+        (tmp_path / corner).mkdir()
+        (tmp_path / corner / "command.log").write_text(log)
+    monkeypatch.setattr(tables, "run_name", lambda folder: "the run")
+    with pytest.raises(SystemExit):
+        tables.model_table(tmp_path)

@@ -27,84 +27,44 @@ three integrating capacitors.
 
 ## Results
 
-The figures below are from one `signoff run signoff/filter.toml` (signoff 1.6c, 2026-12-24), as
-`make check` ran it in CI on a clean clone, which ended in SIGNOFF PASS for both configurations. Every
-analog bench simulated integ2 as extracted from its layout, with every other block as transistors from
-its schematic (integ1, integ3 and the top level with estimated wire loads), although signoff's table
-labels these rows "on the schematic". Each corner (tt, ss_cold, ff_hot) and each of its five
-fixed-seed mismatch samples is taken after its own self-test trim. HD3 is taken at typical only, and
-supply rejection over ten fixed-seed mismatch samples at typical. The model rows compare the model, fed
-from block simulations at the same corner, with the transistors' trimmed response. The counter's rows come from
-its Icarus benches and the routed layout of the stock OpenROAD flow. The project's own rows follow the
-specification's. signoff/pending is empty.
+@@RESULTS@@
 
-| Row | Limit | Worst | Where | Range |
-|---|---|---|---|---|
-| least gain from DC to 18 kHz | at least -1 dB | -0.57097 | tt | -0.57097 to -0.47859 |
-| greatest gain from DC to 18 kHz | at most 0.5 dB | -0.0075194 | ss_cold | -0.0094131 to -0.0075194 |
-| gain at 120 kHz | at most -38 dB | -40.363 | ss_cold | -41.294 to -40.363 |
-| trimmed -1 dB frequency at typical | at least 19.4, at most 20.6 kHz | 19.914 | tt | 19.914 |
-| trimmed -1 dB frequency | at least 19, at most 21 kHz | 20.52 | ss_cold | 19.914 to 20.52 |
-| differential output noise from 100 Hz to 100 kHz, estimated from .noise | at most 160 uVrms | 93.247 | ff_hot | 86.647 to 93.247 |
-| differential output noise, stretch | at most 120 uVrms | 93.247 | ff_hot | 86.647 to 93.247 |
-| HD3 at 2 kHz, 200 mVpp differential input | at most -36 dBc | -65.18 | tt | -65.18 |
-| supply ripple to differential output at 1 kHz | at least 40 dB | 72.752 | tt sample 9 | 72.752 to 97.74 |
-| supply ripple to differential output at 100 kHz | at least 40 dB | 64.077 | tt sample 8 | 64.077 to 80.839 |
-| supply ripple at 100 kHz, stretch | at least 50 dB | 64.077 | tt sample 8 | 64.077 to 80.839 |
-| test-mode oscillation start after enable | at most 2 ms | 0.32766 | tt | 0.28807 to 0.32766 |
-| count-predicted against simulated trimmed -1 dB frequency | at most 3 % | 0.66563 | ss_cold | 0.12796 to 0.66563 |
-| test-mode oscillation start after enable, every mismatch sample | at most 2 ms | 0.37134 | ss_cold sample 3 | 0.27055 to 0.37134 |
-| count-predicted against simulated trimmed -1 dB frequency, every mismatch sample | at most 3 % | 1.2452 | ss_cold sample 3 | 0.0025888 to 1.2452 |
-| trimmed -1 dB frequency, every mismatch sample | at least 19, at most 21 kHz | 20.667 | ss_cold sample 1 | 19.776 to 20.667 |
-| supply current, test mode off | at most 20 uA | 7.4795 | tt | 7.4795 |
-| phase margin of each integrator's common-mode loop | at least 60 deg | 86.868 | ff_hot | 86.868 to 96.067 |
-| bias and output common mode settled after a 100 us supply ramp | at most 100 us | 46.3 | ss_cold | 0.06 to 46.3 |
-| model against transistors, trimmed -1 dB frequency | at most 3 % | 0.015591 | tt | 0.013384 to 0.015591 |
-| failures of the counter's self-checking bench | at most 0 | 0 | tt | 0 |
-| outputs unknown after reset in Icarus | at most 0 | 0 | tt | 0 |
-| routing violations of the counter's layout | at most 0 | 0 | tt | 0 |
-| setup slack at the slow corner with 5 % derate | at least 0 ns | 4.388 | tt | 4.388 |
-| hold slack at the fast corner with 5 % derate | at least 0 ns | 0.1522 | tt | 0.1522 |
-| negative-conductance ratio M of the self-test loop, from its growth | at least 1.5 | 1.695 | ff_hot | 1.695 to 1.8239 |
-| negative-conductance ratio M of the self-test loop, from its growth, every mismatch sample | at least 1.5 | 1.6233 | ff_hot sample 3 | 1.6233 to 1.8498 |
-| count moved by 60 mV DC and 10 mV at 16 kHz on the input during the self-test | at most 1 % | 0.082169 | ss_cold | 0 to 0.082169 |
-| Gm over the summed output conductance at V2 | at least 46 dB | 60.724 | ff_hot | 60.724 to 60.85 |
-| Gm over the summed output conductance at V3 | at least 46 dB | 63.657 | ff_hot | 63.657 to 64.37 |
-| Gm over the summed output conductance at V4 | at least 46 dB | 65.103 | ff_hot | 65.103 to 66.06 |
-| phase of the unit's Gm at 20 kHz | at least -0.3, at most 0.3 deg | -0.023069 | ff_hot | -0.023069 to -0.019531 |
-| peak of V2 over the input, code 8 | no limit | 1.5695 | tt | 1.5624 to 1.5763 |
-| peak of V3 over the input, code 8 | no limit | 1.1599 | tt | 1.1512 to 1.1703 |
-| peak of V4 over the input, code 8 | no limit | 0.99909 | tt | 0.99865 to 0.99914 |
-| differential output noise from 100 Hz to 100 kHz, from the model | at most 160 uVrms | 93.167 | ff_hot | 86.247 to 93.167 |
-| trimmed -1 dB frequency, from the model | at least 19, at most 21 kHz | 20.523 | ss_cold | 19.917 to 20.523 |
+Outside CI, these records were run on the same design, with the three integrators extracted, and
+each wrote a generated page in doc/:
 
-In that run the self-test counted 1007 tester-clock cycles at tt, 1217 at ss_cold and 808 at
-ff_hot, and the procedure picked codes 6, 2 and 11. Over the five mismatch samples at each corner the
-count error (predicted less simulated edge) had a mean of -0.28 %, -0.96 % and +0.09 % and a sigma of
-0.21 %, 0.32 % and 0.22 %; over 20 further samples at tt (`make mismatch`, doc/mismatch.rst) the sigma
-was 0.42 %, as the model predicts (0.42 %). The coupling from the test_en pin to the output at 25 kHz in normal mode
-was -106 to -110 dB, and the least gain margin of the common-mode loops 18.8 dB. The same day's
-`signoff run signoff/integ2.toml` gave integ2's phase at 20 kHz within 0.017 to 0.037 deg of -90 deg
-on its extraction, with 1468 fF of wiring.
-
-Outside CI, `make crossings` ran the shortest benches and the trimmed bench once at the four crossings
-of process, temperature, supply and passives (doc/crossings.rst, extracted integ2). Every row held
-there: the trimmed edge was 20.21 to 20.62 kHz at codes 0 to 14, the count error at most 0.35 %, M
-1.53 to 2.09 and the noise at most 112 uVrms. `make peak` (doc/peak.rst, schematic) drove 25.8 kHz,
-200 mVpp at ss_cold. V2 peaked at 1.55 times the input, its lower side at 0.932 V, and every
-transconductor and cmfb device kept at least 54 mV of vds above vdsat. `make drift` (doc/drift.rst)
-trimmed each process corner at 27 C and found the edge 2.6 to 2.7 % higher at -40 C and 3.1 to 3.3 %
-lower at 85 C, on the model and on the transistors alike (within 0.02 %).
+- `make crossings` (doc/crossings.rst): the shortest benches and the trimmed bench once at the four
+  crossings of process, temperature, supply and passives. Every row that applies there held: the
+  trimmed edge was 20.17 to 20.65 kHz, the count error at most 0.41 %, M 1.67 to 2.00, and each
+  node's gain at 20 kHz at codes 0 and 15 at least 54.3 dB.
+- `make crossings-mismatch` (doc/crossings_mismatch.rst): the growth and trimmed benches at the four
+  crossings, nominal and over five fixed-seed mismatch samples each. M was 1.60 to 2.03 (at ff, 85 C,
+  1.62 V with res and cap high 1.615 to 1.709), every sample started its oscillation within 0.53 ms,
+  and the count error stayed at most 0.79 %.
+- `make mismatch` (doc/mismatch.rst): 30 further fixed-seed samples at tt. The count error had a mean
+  of -0.21 % and a sigma of 0.46 % (the model: 0.42 %); the edge at code 6 a sigma of 0.74 % (the
+  model: 0.85 %); the differential output offset a sigma of 8.9 mV, from -19.7 to +15.4 mV.
+- `make range` (doc/range.rst): with 1.5, 2 and 2.5 pF on each output the trimmed response met the
+  mask at tt, ss_cold and ff_hot (loads outside that range were not run). At ss, 85 C, 1.62 V with
+  res and cap high, HD3 stayed at most -36 dBc up to 800 mVpp differential (-36.5 dBc) and reached
+  -28.1 dBc at 1000 mVpp.
+- `make drift` (doc/drift.rst): after one trim at 27 C the edge moved +2.5 to +2.7 % at -40 C and
+  -3.1 to -3.3 % at 85 C at the three process corners, on the model and the transistors alike. The
+  procedure aims the trim at 20.060 kHz so that the model's drift at tt spans 20 kHz equally. The
+  lowest trimmed sample of `make mismatch` (19.633 kHz) read 19.072 kHz at 85 C, the highest
+  (20.154 kHz) 20.762 kHz at -40 C, and both met the mask at both ends.
+- `make peak` (doc/peak.rst) drove 25.8 kHz, 200 mVpp at ss_cold on the schematic, before integ1 and
+  integ3 were drawn; it has not been run again since.
 
 The datasheet, with the test procedure, the trim table and the curves, is doc/datasheet.rst. The
-model is described in doc/model.rst and the counter in doc/counter.rst.
+model is described in doc/model.rst, the counter in doc/counter.rst, the review's cases in
+doc/design_review.rst and each design failure with its fix in doc/failures.rst.
 
 ## Pins
 
 | Pin | Direction | Function |
 |---|---|---|
-| inp, inn | input | differential input, common mode at vcm, driven from 10 kohm |
-| outp, outn | output | differential output, 2 pF a side |
+| inp, inn | input | differential input, common mode at vcm, driven from 10 kohm; up to 800 mVpp for HD3 of at most -36 dBc |
+| outp, outn | output | differential output, 2 pF a side (1.5 to 2.5 pF run) |
 | vcm | output | common-mode reference for the driving stage; it carries no current |
 | t3, t2, t1, t0 | input | trim code, full-swing logic |
 | test_en | input | self-test: high moves the input, V2 termination and V4 feedback units onto vcm, switches negres and the 4/Gm loss onto V2, and starts the oscillator |
@@ -126,9 +86,12 @@ once the netlist differs, so any change to a block or to an integrator's layout 
 `make calibrate`.
 
 Records too long for CI run outside it and write generated pages in doc/: `make crossings`
-(doc/crossings.rst), `make peak` (doc/peak.rst), `make drift` (doc/drift.rst, the edge over
-temperature from a 27 C trim, from the model with transistor spot checks) and `make mismatch`
-(doc/mismatch.rst, the count error over mismatch samples against the model's sigma). `make flow`
+(doc/crossings.rst), `make crossings-mismatch` (doc/crossings_mismatch.rst), `make peak`
+(doc/peak.rst), `make mismatch` (doc/mismatch.rst, the count error, edge and offset over mismatch
+samples against the model's sigmas), `make drift` (doc/drift.rst, the edge over temperature from a
+27 C trim, from the model with transistor spot checks, for each process corner and the extreme
+samples of `make mismatch`, so it runs after it) and `make range` (doc/range.rst, the output load and
+the input level). `make flow`
 redraws the routed counter's picture, and `make datasheet` regenerates the datasheet's tables and
 curves from the last of these runs (it needs matplotlib). The datasheet is doc/datasheet.rst.
 
@@ -141,25 +104,33 @@ that failed stands in `signoff/pending` with its reason.
 
 The three integrators are drawn by one gdstk script (layout/integrator.py, `make layout`), which
 reads every device from the netlists. The units' tails, input pairs, cascodes, loads and degeneration
-resistors are interleaved, so all units of a cell share one centroid. The input pairs and nmos
+resistors are interleaved, so all units of a cell share one centroid, and integ1's two input units, its
+termination and its V3 feedback unit match each other as integ2's units do. The input pairs and nmos
 cascodes are split into ABBA fingers, while the pfet loads and cascodes and the cmfb's diodes stay
-whole devices of the schematic's width, mirrored about the row's centre. The trim units sit in a
-common-centroid map, each with its own switch beside it. Each cell passes DRC, LVS and its own phase
-row in `signoff run signoff/integN.toml`. The top level is still a schematic, and the filter's
-benches simulate integ2's extraction with integ1 and integ3 from their schematics.
+whole devices of the schematic's width, mirrored about the row's centre, so no device falls into
+another model bin. The trim units sit in a common-centroid map, each with its own switch beside it.
+Each cell passes DRC with zero errors, LVS and its own phase row at tt, ss_cold and ff_hot in
+`signoff run signoff/integN.toml`. signoff's DRC notes that antenna rules are not run and that density
+rules run only on cells marked for them, which these are not. The filter's benches simulate all three
+extractions; the top level (bias, negres, comparator, gates, kick buffer, test-mode loss and the
+wiring between the integrators) is still a schematic, with estimated wire loads between the
+integrators.
 
-| Cell | Size | Area | Wiring across the outputs |
-|---|---|---|---|
-| integ1 | 186.7 by 216.6 um | 40,453 um2 | 110 fF |
-| integ2 | 158.7 by 266.5 um | 42,298 um2 | 187 fF |
-| integ3 | 165.5 by 183.7 um | 30,402 um2 | 103 fF |
+| Cell | Size | Area | Wiring across the outputs | Phase at 20 kHz from -90 deg |
+|---|---|---|---|---|
+| integ1 | 186.7 by 216.6 um | 40,453 um2 | 110 fF | @@PHASE1@@ |
+| integ2 | 158.7 by 266.5 um | 42,298 um2 | 187 fF | @@PHASE2@@ |
+| integ3 | 165.5 by 183.7 um | 30,402 um2 | 103 fF | @@PHASE3@@ |
+| drawn part of the ladder | | 113,153 um2 | | |
 
 The wiring is the extraction's capacitance across the outputs less the schematic's, at 20 kHz and
-typical (`make wiring`). Each array's fixed capacitor is that much smaller.
+typical (`make wiring`). Each array's fixed capacitor is that much smaller. The phase is the range over
+tt, ss_cold and ff_hot in the run named under Results.
 
 ![The three integrators, integ1 to integ3 from the left, rendered by doc/layout_picture.py from the GDS of layout/integrator.py](doc/integrators_layout.png)
 
-integ2 as drawn by layout/integ2.py, rendered by doc/layout_picture.py (`make datasheet`).
+The three integrators, integ1 to integ3 from the left, as layout/integrator.py draws them, rendered by
+doc/layout_picture.py (`make datasheet`).
 
 ## Files
 
