@@ -27,7 +27,73 @@ three integrating capacitors.
 
 ## Results
 
-@@RESULTS@@
+The figures below are from one `signoff run` of each configuration (signoff 1.6c, 2026-12-25), as
+`make check` ran them in `.ci/run` on a clean clone with an empty HOME, which ended in SIGNOFF PASS for
+all four: signoff/filter.toml (lock, spec 38 of 38, faults 4 of 4) and signoff/integ1.toml,
+integ2.toml and integ3.toml (lock, DRC, LVS, extraction, their phase row, and for integ1 and integ2
+their planted layout fault). The whole of `.ci/run` took 1496 s (24 min 56 s) on 8 cores. Every analog
+bench of the filter simulated the three integrators as extracted from their layouts, with every other
+block as transistors from its schematic (the top level with estimated wire loads between the
+integrators); signoff's table labels these rows "on the schematic" because the top level and the
+library cells are schematics. Each corner (tt, ss_cold, ff_hot) and each of its five fixed-seed
+mismatch samples is taken after its own self-test trim. HD3 is taken at typical only, and supply
+rejection over ten fixed-seed mismatch samples at typical. The model rows compare the model, fed from
+block simulations at the same corner, with the transistors' trimmed response. The counter's rows come
+from its Icarus benches and the routed layout of the stock OpenROAD flow. The project's own rows follow
+the specification's. signoff/pending is empty.
+
+| Row | Limit | Worst | Where | Range |
+|---|---|---|---|---|
+| least gain from DC to 18 kHz | at least -1 dB | -0.57705 dB | tt | -0.57705 to -0.4835 dB |
+| greatest gain from DC to 18 kHz | at most 0.5 dB | -0.0090008 dB | ss_cold | -0.010801 to -0.0090008 dB |
+| gain at 120 kHz | at most -38 dB | -40.157 dB | ss_cold | -41.237 to -40.157 dB |
+| trimmed -1 dB frequency at typical | at least 19.4, at most 20.6 kHz | 19.889 kHz | tt | 19.889 kHz |
+| trimmed -1 dB frequency | at least 19, at most 21 kHz | 20.518 kHz | ss_cold | 19.889 to 20.518 kHz |
+| differential output noise from 100 Hz to 100 kHz, estimated from .noise | at most 160 uVrms | 93.221 uVrms | ff_hot | 86.882 to 93.221 uVrms |
+| differential output noise, stretch | at most 120 uVrms | 93.221 uVrms | ff_hot | 86.882 to 93.221 uVrms |
+| HD3 at 2 kHz, 200 mVpp differential input | at most -36 dBc | -65.228 dBc | tt | -65.228 dBc |
+| supply ripple to differential output at 1 kHz | at least 40 dB | 72.391 dB | tt sample 2 | 72.391 to 85.155 dB |
+| supply ripple to differential output at 100 kHz | at least 40 dB | 56.522 dB | tt sample 8 | 56.522 to 64.203 dB |
+| supply ripple at 100 kHz, stretch | at least 50 dB | 56.522 dB | tt sample 8 | 56.522 to 64.203 dB |
+| test-mode oscillation start after enable | at most 2 ms | 0.35946 ms | ss_cold | 0.26494 to 0.35946 ms |
+| count-predicted against simulated trimmed -1 dB frequency | at most 3 % | 0.56469 % | ss_cold | 0.096246 to 0.56469 % |
+| test-mode oscillation start after enable, every mismatch sample | at most 2 ms | 0.39208 ms | ss_cold sample 4 | 0.24242 to 0.39208 ms |
+| count-predicted against simulated trimmed -1 dB frequency, every mismatch sample | at most 3 % | 1.1709 % | ss_cold sample 1 | 0.01862 to 1.1709 % |
+| trimmed -1 dB frequency, every mismatch sample | at least 19, at most 21 kHz | 20.712 kHz | ss_cold sample 1 | 19.598 to 20.712 kHz |
+| supply current, test mode off | at most 20 uA | 7.4791 uA | tt | 7.4791 uA |
+| phase margin of each integrator's common-mode loop | at least 60 deg | 77.964 deg | ff_hot | 77.964 to 95.823 deg |
+| bias and output common mode settled after a 100 us supply ramp | at most 100 us | 40.9 us | ss_cold | 0.919 to 40.9 us |
+| model against transistors, trimmed -1 dB frequency | at most 3 % | 0.0033546 % | ff_hot | 0.00059997 to 0.0033546 % |
+| failures of the counter's self-checking bench | at most 0 | 0 | tt | 0 |
+| outputs unknown after reset in Icarus | at most 0 | 0 | tt | 0 |
+| routing violations of the counter's layout | at most 0 | 0 | tt | 0 |
+| setup slack at the slow corner with 5 % derate | at least 0 ns | 4.388 ns | tt | 4.388 ns |
+| hold slack at the fast corner with 5 % derate | at least 0 ns | 0.1522 ns | tt | 0.1522 ns |
+| negative-conductance ratio M of the self-test loop, from its growth | at least 1.5 | 1.7884 | ss_cold | 1.7884 to 1.8693 |
+| negative-conductance ratio M of the self-test loop, from its growth, every mismatch sample | at least 1.5 | 1.6906 | ss_cold sample 3 | 1.6906 to 1.9037 |
+| count moved by 60 mV DC and 10 mV at 16 kHz on the input during the self-test | at most 1 % | 0.12255 % | ff_hot | 0 to 0.12255 % |
+| Gm over the summed output conductance at V2 | at least 46 dB | 58.672 dB | ss_cold | 58.672 to 58.958 dB |
+| Gm over the summed output conductance at V3 | at least 46 dB | 63.657 dB | ff_hot | 63.657 to 64.37 dB |
+| Gm over the summed output conductance at V4 | at least 46 dB | 63.657 dB | ff_hot | 63.657 to 64.37 dB |
+| Gm over the real part of V2's admittance at 20 kHz, code 0 | at least 46 dB | 57.722 dB | ff_hot | 57.722 to 59.042 dB |
+| Gm over the real part of V2's admittance at 20 kHz, code 15 | at least 46 dB | 58.101 dB | ss_cold | 58.101 to 58.581 dB |
+| Gm over the real part of V3's admittance at 20 kHz, code 0 | at least 46 dB | 60.135 dB | ff_hot | 60.135 to 64.253 dB |
+| Gm over the real part of V3's admittance at 20 kHz, code 15 | at least 46 dB | 61.715 dB | ss_cold | 61.715 to 62.678 dB |
+| Gm over the real part of V4's admittance at 20 kHz, code 0 | at least 46 dB | 61.724 dB | ff_hot | 61.724 to 64.359 dB |
+| Gm over the real part of V4's admittance at 20 kHz, code 15 | at least 46 dB | 62.848 dB | ss_cold | 62.848 to 63.526 dB |
+| phase of the unit's Gm at 20 kHz | at least -0.3, at most 0.3 deg | -0.023069 deg | ff_hot | -0.023069 to -0.019531 deg |
+| peak of V2 over the input, code 8 | no limit | 1.5756 | tt | 1.5687 to 1.5808 |
+| peak of V3 over the input, code 8 | no limit | 1.1601 | tt | 1.151 to 1.1713 |
+| peak of V4 over the input, code 8 | no limit | 0.99894 | tt | 0.99867 to 0.99897 |
+| differential output noise from 100 Hz to 100 kHz, from the model | at most 160 uVrms | 93.137 uVrms | ff_hot | 86.483 to 93.137 uVrms |
+| trimmed -1 dB frequency, from the model | at least 19, at most 21 kHz | 20.518 kHz | ss_cold | 19.89 to 20.518 kHz |
+
+The count error, predicted less simulated edge, signed, from the same run: at ss_cold its mean over
+the five mismatch samples (its systematic part there) is -0.84 % and its sigma 0.26 %, against -0.96 %
+and 0.32 % when integ1 and integ3 carried estimated wiring; at ff_hot -0.04 % and 0.32 %. At tt the
+nominal figure (-0.12 %) is a residual of the calibration, which was fitted at that corner on the same
+netlist, so it says little about a die; the five samples there give a mean of -0.22 % and a sigma of
+0.27 %, and the 30 samples of `make mismatch` (below) a mean of -0.21 % and a sigma of 0.46 %.
 
 Outside CI, these records were run on the same design, with the three integrators extracted, and
 each wrote a generated page in doc/:
@@ -118,9 +184,9 @@ integrators.
 
 | Cell | Size | Area | Wiring across the outputs | Phase at 20 kHz from -90 deg |
 |---|---|---|---|---|
-| integ1 | 186.7 by 216.6 um | 40,453 um2 | 110 fF | @@PHASE1@@ |
-| integ2 | 158.7 by 266.5 um | 42,298 um2 | 187 fF | @@PHASE2@@ |
-| integ3 | 165.5 by 183.7 um | 30,402 um2 | 103 fF | @@PHASE3@@ |
+| integ1 | 186.7 by 216.6 um | 40,453 um2 | 110 fF | +0.039 to +0.076 deg |
+| integ2 | 158.7 by 266.5 um | 42,298 um2 | 187 fF | +0.006 to +0.021 deg |
+| integ3 | 165.5 by 183.7 um | 30,402 um2 | 103 fF | +0.023 to +0.045 deg |
 | drawn part of the ladder | | 113,153 um2 | | |
 
 The wiring is the extraction's capacitance across the outputs less the schematic's, at 20 kHz and
