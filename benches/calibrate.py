@@ -46,7 +46,8 @@ def main(jobs=5):
         run = common.test_mode("calibrate_test_mode")
         if run["count"] is None:
             raise spice.SimulationError("the counter never raised done")
-        f_osc = trim.oscillation_frequency(run["count"], common.CLOCK_HZ)
+        f_osc = trim.oscillation_frequency(run["count"], common.CLOCK_HZ, band=trim.BAND_20K,
+                                           width=common.COUNT_BITS)
         with ThreadPoolExecutor(jobs) as pool:
             edges = dict(zip(CODES, pool.map(edge_at, CODES)))
     except (spice.SimulationError, ValueError) as error:

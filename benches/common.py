@@ -17,6 +17,7 @@ LEVELS = ["spice/orchard_ladder.spice"]
 DRAWN = {"integ1": {"gm_unit", "cmfb", "cap_c1"}, "integ2": {"gm_unit", "cmfb", "cap_c2"},
          "integ3": {"gm_unit", "cmfb", "cap_c3"}}
 COUNTER = ROOT / "build/rtl/osc_counter_cosim.vvp"
+COUNT_BITS = 18
 CLOCK_HZ = 1e6
 ENABLE_S = 60e-6
 TEST_STOP_S = 4e-3
@@ -144,9 +145,9 @@ def counter():
     if not COUNTER.exists():
         raise spice.SimulationError(f"{COUNTER} is missing: run make counter")
     threshold = supply() / 2
-    bits = " ".join(f"c{k}" for k in range(15, -1, -1))
-    analog = " ".join(f"a{k}" for k in range(15, -1, -1))
-    weights = "+".join(f"{1 << k}*v(a{k})" for k in range(16))
+    bits = " ".join(f"c{k}" for k in range(COUNT_BITS - 1, -1, -1))
+    analog = " ".join(f"a{k}" for k in range(COUNT_BITS - 1, -1, -1))
+    weights = "+".join(f"{1 << k}*v(a{k})" for k in range(COUNT_BITS))
     return f"""* counter in the digital core
 aosc [osc_out] [osc] core_input
 astart [test_en] [start] core_input
@@ -220,7 +221,7 @@ def trimmed_code(name="test_mode"):
         if abs(result["count_slip"]) > 2:
             raise spice.SimulationError(f"the count {run['count']} disagrees with the edges of osc_out "
                                         f"({started['count_window_s'] * CLOCK_HZ:.1f} cycles)")
-    result |= trim.code_from_count(run["count"], CLOCK_HZ)
+    result |= trim.code_from_count(run["count"], CLOCK_HZ, trim.BAND_20K, COUNT_BITS)
     return result
 
 

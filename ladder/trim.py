@@ -11,12 +11,22 @@ from . import prototype
 ROOT = Path(__file__).resolve().parent.parent
 CALIBRATION = ROOT / "ladder/calibration.json"
 TEST_CODE = 8
-SATURATED = 0xFFFF
-LOWEST_HZ, HIGHEST_HZ = 10e3, 26e3
+# width of osc_counter's count and timer
+COUNT_BITS = 18
 # The edge drifts by DRIFT_COLD at -40 C and DRIFT_HOT at 85 C from a 27 C trim (the model at tt, code 6, in the
 # drift record). The trim aims that much off 20 kHz that the two ends lie equally far either side of it.
 DRIFT_COLD, DRIFT_HOT = 0.0258, -0.0318
 TARGET_HZ = 2 * prototype.EDGE_HZ / (2 + DRIFT_COLD + DRIFT_HOT)
+
+# bands selected by band_5k
+BAND_20K, BAND_5K = "20k", "5k"
+BAND_EDGE_HZ = {BAND_20K: prototype.EDGE_HZ, BAND_5K: prototype.EDGE_HZ / 4}
+BAND_WINDOW_HZ = {BAND_20K: (10e3, 26e3), BAND_5K: (2.5e3, 6.5e3)}
+# The 5 kHz band aims at a quarter of the 20 kHz target. Its drift is taken as the 20 kHz band's until it is
+# simulated, because its banks are the same MIM capacitors.
+BAND_TARGET_HZ = {band: TARGET_HZ * edge / prototype.EDGE_HZ for band, edge in BAND_EDGE_HZ.items()}
+# the 5 kHz band's own k and parasitic_farad in calibration.json
+BAND_5K_KEY = "band_5k"
 MIM_DENSITY = 2.0e-15
 MIM_EDGE_UM = 0.15
 # nfet_01v8 drain junction at 0 V (cjs, cjsws of the kit's model), and gate overlap
@@ -99,28 +109,67 @@ def capacitance(code, node=1, parasitic=None):
     return array_capacitance(ROOT / f"spice/cap_c{node}.spice", code) + parasitic
 
 
-def calibration():
+def _band(band):
+    if not isinstance(band, str) or band not in BAND_EDGE_HZ:
+        raise TrimError(f"band {band!r} is neither {BAND_20K!r} nor {BAND_5K!r}")
+    return band
+
+
+def _width(width):
+    if isinstance(width, bool) or not isinstance(width, numbers.Integral) or not 1 <= width <= 64:
+        raise TrimError(f"a counter width of {width!r} bits is not a whole number from 1 to 64")
+    return int(width)
+
+
+def saturated(width=COUNT_BITS):
+    """The count after a timeout, all ones at the counter's width."""
+    return (1 << _width(width)) - 1
+
+
+def calibration(band=BAND_20K):
+    """The band's K (k) and fixed node capacitance (parasitic_farad). The 20 kHz band's are the file's own
+    top-level entries, and the 5 kHz band's sit under band_5k."""
+    band = _band(band)
     if not CALIBRATION.exists():
         raise TrimError(f"{CALIBRATION} is missing: run make calibrate")
-    found = json.loads(CALIBRATION.read_text())
+    try:
+        found = json.loads(CALIBRATION.read_text())
+    except json.JSONDecodeError as error:
+        raise TrimError(f"{CALIBRATION}: {error}") from None
+    if not isinstance(found, dict):
+        raise TrimError(f"{CALIBRATION} is not a table")
+    if band == BAND_5K:
+        found = found.get(BAND_5K_KEY)
+        if not isinstance(found, dict):
+            raise TrimError(f"{CALIBRATION} holds no K or parasitic for the 5 kHz band, which is fitted on "
+                            f"its own self-test: the procedure gives no code in that band")
     if not {"k", "parasitic_farad"} <= set(found):
-        raise TrimError(f"{CALIBRATION} lacks k or parasitic_farad")
+        raise TrimError(f"{CALIBRATION} lacks k or parasitic_farad for the {band} band")
     return found
 
 
-def oscillation_frequency(count, clock_hz, periods=16):
+def _count(count, width):
+    """A count that ended in done before the timeout."""
     if not isinstance(count, numbers.Integral) or isinstance(count, bool):
         raise TrimError(f"the count {count!r} is not an integer")
     if count <= 0:
-        raise TrimError("a count of 0: the counter saw no oscillation")
-    if count >= SATURATED:
-        raise TrimError("a saturated count (16'hFFFF): the measurement timed out")
+        raise TrimError(f"a count of {count}: the counter saw no oscillation")
+    if count >= saturated(width):
+        raise TrimError(f"a saturated count ({count} at {width} bits): the measurement timed out")
+    return int(count)
+
+
+def oscillation_frequency(count, clock_hz, periods=16, band=BAND_20K, width=COUNT_BITS):
+    band = _band(band)
+    count = _count(count, width)
     clock_hz = _number(clock_hz, "the tester clock")
     if not isinstance(periods, numbers.Integral) or isinstance(periods, bool) or periods < 1:
         raise TrimError(f"the count window of {periods!r} periods is not a whole number above zero")
     frequency = periods * clock_hz / count
-    if not LOWEST_HZ <= frequency <= HIGHEST_HZ:
-        raise TrimError(f"f_osc = {frequency / 1e3:.2f} kHz is outside {LOWEST_HZ / 1e3:g} to {HIGHEST_HZ / 1e3:g} kHz")
+    lowest, highest = BAND_WINDOW_HZ[band]
+    if not lowest <= frequency <= highest:
+        raise TrimError(f"f_osc = {frequency / 1e3:.4g} kHz is outside {lowest / 1e3:g} to {highest / 1e3:g} kHz "
+                        f"of the {band} band")
     return frequency
 
 
@@ -147,21 +196,78 @@ def choose(f_osc, k, capacitances, target_hz=TARGET_HZ, test_code=TEST_CODE):
     return code, edges[code]
 
 
-def code_from_count(count, clock_hz, node=1):
-    found = calibration()
-    f_osc = oscillation_frequency(count, clock_hz)
-    capacitances = [capacitance(code, node, found["parasitic_farad"]) for code in range(16)]
-    code, predicted = choose(f_osc, found["k"], capacitances)
+def code_for_count(count, clock_hz, k, capacitances, band=BAND_20K, width=COUNT_BITS):
+    """The code from a count, with K and C(k) given."""
+    f_osc = oscillation_frequency(count, clock_hz, band=band, width=width)
+    code, predicted = choose(f_osc, k, capacitances, BAND_TARGET_HZ[band])
     return {"code": code, "f_osc_hz": f_osc, "predicted_hz": predicted}
 
 
-if __name__ == "__main__":
+def code_from_count(count, clock_hz, band=BAND_20K, width=COUNT_BITS, node=1):
+    """The code from a count, with the band's K and C(k) from the calibration."""
+    found = calibration(band)
+    capacitances = [capacitance(code, node, found["parasitic_farad"]) for code in range(16)]
+    return code_for_count(count, clock_hz, found["k"], capacitances, band, width)
+
+
+class RatioError(TrimError):
+    """A die rejected by the band ratio check, with the ratio that rejected it."""
+
+    def __init__(self, message, ratio):
+        super().__init__(message)
+        self.ratio = ratio
+
+
+def band_ratio(count_5k, count_20k, window, width=COUNT_BITS):
+    """The 5 kHz band's count over the 20 kHz band's, both at the same clock. A ratio outside window
+    (lowest, highest) raises RatioError, because an open bank section or a stuck band_5k moves it."""
+    count_5k, count_20k = _count(count_5k, width), _count(count_20k, width)
+    try:
+        lowest, highest = window
+    except (TypeError, ValueError):
+        raise TrimError(f"the ratio window {window!r} is not a pair of numbers") from None
+    lowest, highest = _number(lowest, "the ratio window's low end"), _number(highest, "the ratio window's high end")
+    if lowest >= highest:
+        raise TrimError(f"the ratio window {lowest:g} to {highest:g} is empty")
+    ratio = count_5k / count_20k
+    if not lowest <= ratio <= highest:
+        raise RatioError(f"the band ratio {ratio:.4f} is outside {lowest:g} to {highest:g}: the die is rejected", ratio)
+    return ratio
+
+
+def main(arguments=None):
     import argparse
+    import sys
     parser = argparse.ArgumentParser(description="trim code from the self-test count")
-    parser.add_argument("count", type=int)
+    parser.add_argument("count", type=int, help="the self-test count in the band given")
     parser.add_argument("--clock", type=float, default=1e6, help="tester clock in Hz")
-    args = parser.parse_args()
-    result = code_from_count(args.count, args.clock)
+    parser.add_argument("--band", choices=[BAND_20K, BAND_5K], default=BAND_20K)
+    parser.add_argument("--width", type=int, default=COUNT_BITS, help="the counter's width in bits")
+    parser.add_argument("--count-5k", type=int, help="the 5 kHz band's count at the same clock, for the ratio check")
+    parser.add_argument("--window", type=float, nargs=2, metavar=("LOWEST", "HIGHEST"),
+                        help="the accepted band ratio")
+    args = parser.parse_args(arguments)
+    if (args.count_5k is None) != (args.window is None):
+        parser.error("--count-5k and --window go together")
+    if args.count_5k is not None and args.band != BAND_20K:
+        parser.error("the ratio check takes the 20 kHz band's count")
+    try:
+        if args.count_5k is not None:
+            try:
+                ratio = band_ratio(args.count_5k, args.count, args.window, args.width)
+            except RatioError as error:
+                print(f"ratio = {error.ratio:.4f}")
+                raise
+            print(f"ratio = {ratio:.4f}")
+        result = code_from_count(args.count, args.clock, args.band, args.width)
+    except TrimError as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
     print(f"code = {result['code']}")
     print(f"f_osc_khz = {result['f_osc_hz'] / 1e3:.4f}")
     print(f"predicted_khz = {result['predicted_hz'] / 1e3:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

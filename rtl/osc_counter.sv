@@ -1,13 +1,13 @@
 `timescale 1ns/1ps
 
 module osc_counter #(
-    parameter int unsigned TIMEOUT = 65535
+    parameter int unsigned TIMEOUT = 262143
 ) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        start,
     input  logic        osc,
-    output logic [15:0] count,
+    output logic [17:0] count,
     output logic        done
 );
 

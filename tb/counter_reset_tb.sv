@@ -8,7 +8,7 @@ module counter_reset_tb;
     logic        rst_n = 1'bx;
     logic        start = 1'bx;
     logic        osc = 1'bx;
-    logic [15:0] count;
+    logic [17:0] count;
     logic        done;
 
     osc_counter dut (
@@ -92,7 +92,7 @@ module counter_reset_tb;
     // A trial drives every input to x, z or random levels before reset and while it is
     // asserted, then releases reset with every input known and runs a measurement.
     task automatic trial(input int number, input drive_t drive);
-        logic [15:0] measured;
+        logic [17:0] measured;
         trial_number  = number;
         count_unknown = 1'b0;
         done_unknown  = 1'b0;

@@ -2,17 +2,19 @@
 
 module counter_tb;
 
-    localparam int unsigned TIMEOUT       = 65535;
+    localparam int unsigned TIMEOUT       = 262143;
     localparam int unsigned SHORT_TIMEOUT = 2000;
+    localparam int          CLOCK_250KHZ  = 4000;
     localparam int          CLOCK_1MHZ    = 1000;
     localparam int          CLOCK_20MHZ   = 50;
+    localparam logic [17:0] SATURATED     = '1;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b1;
     logic        start = 1'b0;
     logic        oscillator_enable = 1'b0;
     logic        osc;
-    logic [15:0] count, short_count;
+    logic [17:0] count, short_count;
     logic        done, short_done;
 
     int  clock_half_ns   = CLOCK_1MHZ / 2;
@@ -27,7 +29,7 @@ module counter_tb;
         .done  (done)
     );
 
-    // The timer is checked at every start phase on this copy, because 26 timeouts of 65,535
+    // The timer is checked at every start phase on this copy, because 26 timeouts of 262,143
     // cycles would take most of the run.
     osc_counter #(.TIMEOUT(SHORT_TIMEOUT)) short_timer (
         .clk   (clk),
@@ -87,7 +89,7 @@ module counter_tb;
     endfunction
 
     function automatic int reference_count(input int unsigned timeout);
-        return reference_times_out(timeout) ? 16'hFFFF : int'(sampled_rise_edge[24] - sampled_rise_edge[8]);
+        return reference_times_out(timeout) ? int'(SATURATED) : int'(sampled_rise_edge[24] - sampled_rise_edge[8]);
     endfunction
 
     longint done_edge = 0, short_done_edge = 0;
@@ -192,7 +194,7 @@ module counter_tb;
         start             = 1'b0;
         oscillator_enable = 1'b0;
         repeat (4) @(negedge clk);
-        if (count !== 16'd0 || done !== 1'b0 || short_count !== 16'd0 || short_done !== 1'b0)
+        if (count !== '0 || done !== 1'b0 || short_count !== '0 || short_done !== 1'b0)
             miss($sformatf("count %0d and done %b after start fell", count, done));
         if (partial_clears != 0)
             miss($sformatf("the timer was zero beside a live edge count, count or done on %0d cycles", partial_clears));
@@ -202,7 +204,7 @@ module counter_tb;
 
     // known answers
 
-    task automatic check_against_reference(input string timer, input logic [15:0] got_count,
+    task automatic check_against_reference(input string timer, input logic [17:0] got_count,
                                            input longint got_edge, input int unsigned timeout);
         longint expected_edge;
         int     expected_count;
@@ -210,7 +212,7 @@ module counter_tb;
         expected_count = reference_count(timeout);
         $display("case %s: %scount %0d against %0d sampled, done on edge %0d against %0d",
                  case_name, timer, got_count, expected_count, got_edge, expected_edge);
-        if (got_count !== 16'(expected_count))
+        if (got_count !== 18'(expected_count))
             miss($sformatf("%scount %0d, the sampled edges give %0d", timer, got_count, expected_count));
         if (got_edge != expected_edge)
             miss($sformatf("%sdone on edge %0d, the sampled edges give %0d", timer, got_edge, expected_edge));
@@ -234,7 +236,7 @@ module counter_tb;
         lag_ns  = done_time - oscillator.rise_time[first + 24 - spurious];
         $display("case %s: count %0d against %0.3f cycles of 16 model periods, done %0.1f ns after edge 24",
                  case_name, count, cycles, lag_ns);
-        if (count === 16'hFFFF || count - cycles > 1.0 || cycles - count > 1.0)
+        if (count === SATURATED || count - cycles > 1.0 || cycles - count > 1.0)
             miss($sformatf("count %0d, 16 model periods are %0.3f cycles", count, cycles));
         if (lag_ns <= 2 * clock_period_ns || lag_ns > 3 * clock_period_ns)
             miss($sformatf("done %0.1f ns after the model's edge 24, not within 2 to 3 cycles", lag_ns));
@@ -242,13 +244,13 @@ module counter_tb;
 
     // done on the clock edge timeout + 2, counting the first edge after start as 1
     task automatic check_timeout(input real start_time, input int unsigned timeout,
-                                 input logic [15:0] value, input real at);
+                                 input logic [17:0] value, input real at);
         real cycles;
         cycles = (at - start_time) / clock_period_ns;
         $display("case %s: count %h, done %0.3f cycles after start with a timeout of %0d",
                  case_name, value, cycles, timeout);
-        if (value !== 16'hFFFF)
-            miss($sformatf("count %h at the timeout, not ffff", value));
+        if (value !== SATURATED)
+            miss($sformatf("count %h at the timeout, not %h", value, SATURATED));
         if (cycles <= timeout + 1 || cycles > timeout + 2)
             miss($sformatf("done %0.3f cycles after start, not within %0d to %0d", cycles, timeout + 1, timeout + 2));
     endtask
@@ -256,7 +258,7 @@ module counter_tb;
     // Every register is cleared on the third clock edge after start falls, and a finished
     // result is held until then.
     task automatic drop_start(input real offset_ns, input bit with_oscillator);
-        logic [15:0] held_count;
+        logic [17:0] held_count;
         logic        held_done;
         @(posedge clk);
         #(offset_ns);
@@ -271,10 +273,10 @@ module counter_tb;
             miss($sformatf("count %0d and done %b on the second edge after start fell", count, done));
         @(posedge clk);
         #(clock_period_ns / 4.0);
-        if (count !== 16'd0 || done !== 1'b0 || dut.timer != 0 || dut.rises != 0)
+        if (count !== '0 || done !== 1'b0 || dut.timer != 0 || dut.rises != 0)
             miss($sformatf("count %0d, done %b, timer %0d, edges %0d on the third edge after start fell",
                            count, done, dut.timer, dut.rises));
-        if (short_count !== 16'd0 || short_done !== 1'b0 || short_timer.timer != 0 || short_timer.rises != 0)
+        if (short_count !== '0 || short_done !== 1'b0 || short_timer.timer != 0 || short_timer.rises != 0)
             miss($sformatf("short timer's count %0d, done %b, timer %0d, edges %0d on the third edge after start fell",
                            short_count, short_done, short_timer.timer, short_timer.rises));
     endtask
@@ -312,15 +314,23 @@ module counter_tb;
         end_case();
     endtask
 
-    task automatic late_start_case(input string name);
+    // The oscillation runs without jitter and 16 of its periods span the clock edges given by
+    // expected, which was worked out by hand from the start offset and the model's first edge.
+    task automatic exact_case(input string name, input int period_ns, input real oscillation_ns,
+                              input real delay_ns, input int expected);
         real start_time;
-        begin_case(name, CLOCK_20MHZ);
-        set_oscillation(10e3, 1, 11);
-        oscillator.start_delay_ns = 1_000_000.0;
-        raise_start(0.37 * CLOCK_20MHZ + 0.123, 1'b1, start_time);
+        begin_case(name, period_ns);
+        oscillator.period_ns      = oscillation_ns;
+        oscillator.start_delay_ns = delay_ns;
+        raise_start(0.37 * period_ns + 0.123, 1'b1, start_time);
         wait_for_done();
         check_reference();
-        check_timeout(start_time, TIMEOUT, count, done_time);
+        if (expected == int'(SATURATED))
+            check_timeout(start_time, TIMEOUT, count, done_time);
+        else
+            check_periods(0, 0);
+        if (count !== 18'(expected))
+            miss($sformatf("count %0d, the known answer is %0d", count, expected));
         end_case();
     endtask
 
@@ -409,12 +419,12 @@ module counter_tb;
         #(0.43 * period_ns + 0.031);
         rst_n = 1'b0;
         #1;
-        if (count !== 16'd0 || done !== 1'b0)
+        if (count !== '0 || done !== 1'b0)
             miss($sformatf("count %0d and done %b 1 ns into reset", count, done));
         cleared = 1'b1;
         repeat (20) begin
             @(negedge clk);
-            cleared &= count === 16'd0 && done === 1'b0;
+            cleared &= count === '0 && done === 1'b0;
         end
         if (!cleared)
             miss("count or done left zero during reset");
@@ -489,7 +499,42 @@ module counter_tb;
         frequency_case("15.89 kHz (1007 cycles), 20 MHz clock", CLOCK_20MHZ, 16e6 / 1007.0, 6);
         frequency_case("20 kHz, 20 MHz clock", CLOCK_20MHZ, 20e3, 7);
         frequency_case("26 kHz, 20 MHz clock", CLOCK_20MHZ, 26e3, 8);
-        late_start_case("10 kHz starting 1 ms after start, 20 MHz clock");
+
+        // slowest, nominal and fastest f_osc of each band, at 0.25, 1 and 20 MHz
+        exact_case("20 kHz band, 10 kHz, 0.25 MHz clock", CLOCK_250KHZ, 100_000.0, 300_000.0, 400);
+        exact_case("20 kHz band, 16 kHz, 0.25 MHz clock", CLOCK_250KHZ, 62_500.0, 300_000.0, 250);
+        exact_case("20 kHz band, 26 kHz, 0.25 MHz clock", CLOCK_250KHZ, 1e6 / 26.0, 300_000.0, 154);
+
+        exact_case("20 kHz band, 10 kHz, 1 MHz clock", CLOCK_1MHZ, 100_000.0, 300_000.0, 1600);
+        exact_case("20 kHz band, 16 kHz, 1 MHz clock", CLOCK_1MHZ, 62_500.0, 300_000.0, 1000);
+        exact_case("20 kHz band, 26 kHz, 1 MHz clock", CLOCK_1MHZ, 1e6 / 26.0, 300_000.0, 615);
+
+        exact_case("20 kHz band, 10 kHz, 20 MHz clock", CLOCK_20MHZ, 100_000.0, 300_000.0, 32000);
+        exact_case("20 kHz band, 16 kHz, 20 MHz clock", CLOCK_20MHZ, 62_500.0, 300_000.0, 20000);
+        exact_case("20 kHz band, 26 kHz, 20 MHz clock", CLOCK_20MHZ, 1e6 / 26.0, 300_000.0, 12307);
+
+        exact_case("5 kHz band, 2.5 kHz, 0.25 MHz clock", CLOCK_250KHZ, 400_000.0, 300_000.0, 1600);
+        exact_case("5 kHz band, 4 kHz, 0.25 MHz clock", CLOCK_250KHZ, 250_000.0, 300_000.0, 1000);
+        exact_case("5 kHz band, 6.5 kHz, 0.25 MHz clock", CLOCK_250KHZ, 1e6 / 6.5, 300_000.0, 615);
+
+        exact_case("5 kHz band, 2.5 kHz, 1 MHz clock", CLOCK_1MHZ, 400_000.0, 300_000.0, 6400);
+        exact_case("5 kHz band, 4 kHz, 1 MHz clock", CLOCK_1MHZ, 250_000.0, 300_000.0, 4000);
+        exact_case("5 kHz band, 6.5 kHz, 1 MHz clock", CLOCK_1MHZ, 1e6 / 6.5, 300_000.0, 2461);
+
+        exact_case("5 kHz band, 2.5 kHz, 20 MHz clock", CLOCK_20MHZ, 400_000.0, 300_000.0, 128000);
+        exact_case("5 kHz band, 4 kHz, 20 MHz clock", CLOCK_20MHZ, 250_000.0, 300_000.0, 80000);
+        exact_case("5 kHz band, 6.5 kHz, 20 MHz clock", CLOCK_20MHZ, 1e6 / 6.5, 300_000.0, 49231);
+
+        // 16'hFFFF is an ordinary count at 18 bits
+        exact_case("65,535 cycles (4.883 kHz), 20 MHz clock", CLOCK_20MHZ, 65535.0 * CLOCK_20MHZ / 16,
+                   300_000.0, 65535);
+
+        // At 20 MHz the slowest measurement (2.5 kHz) ends 9.9 ms after start and the timeout
+        // falls at 13.1 ms, so a start 3 ms late is still counted and one 4 ms late is not.
+        exact_case("2.5 kHz starting 3 ms after start, 20 MHz clock", CLOCK_20MHZ, 400_000.0,
+                   3_000_000.0, 128000);
+        exact_case("2.5 kHz starting 4 ms after start, 20 MHz clock", CLOCK_20MHZ, 400_000.0,
+                   4_000_000.0, int'(SATURATED));
 
         timeout_case("osc stuck low, 1 MHz clock", CLOCK_1MHZ, 1'b0, -1);
         timeout_case("osc stuck high, 1 MHz clock", CLOCK_1MHZ, 1'b1, -1);

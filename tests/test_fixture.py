@@ -1,4 +1,4 @@
-"""Known answers for the command benches' fixture: the output load and the HD3 input level."""
+"""Known answers for the command benches' fixture: the output load, the HD3 input level and the counter's vectors."""
 
 import pytest
 
@@ -57,3 +57,32 @@ def test_hd3_drives_a_quarter_of_the_level_on_each_side(monkeypatch, tmp_path, e
     sources = {line.split()[0]: line for line in decks[0].split("\n") if line.startswith(("vinp ", "vinn "))}
     assert sources["vinp"].endswith(f"sin(0 {amplitude} 2000)")
     assert sources["vinn"].endswith(f"sin(0 -{amplitude} 2000)")
+
+
+# the counter in the deck
+
+def counter_deck(monkeypatch, tmp_path):
+    model = tmp_path / "osc_counter_cosim.vvp"
+    model.write_text("")
+    monkeypatch.setattr(common, "COUNTER", model)
+    return common.counter()
+
+
+def test_counter_lists_done_and_18_count_bits_msb_first(monkeypatch, tmp_path):
+    line = next(line for line in counter_deck(monkeypatch, tmp_path).split("\n") if line.startswith("acounter "))
+    outputs = line.split("[")[2].split("]")[0].split()
+    assert outputs == ["done"] + [f"c{bit}" for bit in range(17, -1, -1)]
+
+
+def test_counter_weights_read_every_bit(monkeypatch, tmp_path):
+    line = next(line for line in counter_deck(monkeypatch, tmp_path).split("\n") if line.startswith("bcount "))
+    terms = line.split("v=")[1].split("+")
+    weights = {term.split("*")[1]: int(term.split("*")[0]) for term in terms}
+    assert weights == {f"v(a{bit})": 1 << bit for bit in range(18)}
+    assert sum(weights.values()) == 262143
+
+
+def test_counter_needs_its_build(monkeypatch, tmp_path):
+    monkeypatch.setattr(common, "COUNTER", tmp_path / "missing.vvp")
+    with pytest.raises(spice.SimulationError):
+        common.counter()

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from benches import common
 from ladder import caparray, prototype, trim
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -163,14 +164,30 @@ def test_counts_outside_the_window_give_no_code(count, clock_hz):
         trim.oscillation_frequency(count, clock_hz)
 
 
-def test_saturated_count_gives_no_code():
+def test_saturated_count_at_16_bits_gives_no_code():
     # at this clock 16'hFFFF would read 17.7 kHz, well inside the window
     clock_hz = 0xFFFF * 17.7e3 / 16
-    assert trim.oscillation_frequency(0xFFFE, clock_hz) == near(17.7e3 * 0xFFFF / 0xFFFE, 1e-12)
+    assert trim.oscillation_frequency(0xFFFE, clock_hz, width=16) == near(17.7e3 * 0xFFFF / 0xFFFE, 1e-12)
+    with pytest.raises(trim.TrimError, match="timed out"):
+        trim.oscillation_frequency(0xFFFF, clock_hz, width=16)
     with pytest.raises(trim.TrimError):
-        trim.oscillation_frequency(0xFFFF, clock_hz)
+        trim.oscillation_frequency(0x10000, clock_hz * 0x10000 / 0xFFFF, width=16)
+    # the same count is a measurement at 18 bits
+    assert trim.oscillation_frequency(0xFFFF, clock_hz, width=18) == near(17.7e3, 1e-12)
+
+
+@pytest.mark.parametrize("band, f_osc", [("20k", 17.7e3), ("5k", 4e3)])
+def test_saturated_count_at_18_bits_gives_no_code(band, f_osc):
+    # at this clock 262,143 would read f_osc, inside the band's window
+    clock_hz = 262143 * f_osc / 16
+    assert trim.saturated(18) == 262143
+    assert trim.oscillation_frequency(262142, clock_hz, band=band) == near(f_osc * 262143 / 262142, 1e-12)
+    with pytest.raises(trim.TrimError, match="timed out"):
+        trim.oscillation_frequency(262143, clock_hz, band=band)
+    with pytest.raises(trim.TrimError, match="timed out"):
+        trim.oscillation_frequency(262143, clock_hz, band=band, width=18)
     with pytest.raises(trim.TrimError):
-        trim.oscillation_frequency(0x10000, clock_hz * 0x10000 / 0xFFFF)
+        trim.oscillation_frequency(262144, clock_hz * 262144 / 262143, band=band)
 
 
 @pytest.mark.parametrize("count", [0, -3, -904])
@@ -393,3 +410,217 @@ def test_procedure_refuses_a_missing_calibration(small_procedure, tmp_path, monk
     (tmp_path / "calibration.json").write_text('{"k": 1.2}')
     with pytest.raises(trim.TrimError):
         trim.code_from_count(1000, 1e6)
+
+
+# bands and the counter's width
+
+IDEAL_K = 1.129
+
+
+def test_band_targets():
+    assert trim.BAND_TARGET_HZ["20k"] == trim.TARGET_HZ
+    assert trim.BAND_TARGET_HZ["5k"] == near(20060.18 / 4, 1e-6)
+
+
+@pytest.mark.parametrize("count, code, predicted_hz", [
+    # C(k) in units of Cnom. 16 x 20 MHz / 65,535 = 4882.89 Hz, and K f_osc C(8) = 5975.86 Hz: code 10
+    # (C 1.180) predicts 5064.28 Hz, 49 Hz over the 5015.05 Hz target, code 11 (C 1.228) 4866.33 Hz, 149 Hz under
+    (65535, 10, 5064.282),
+    # 16 x 20 MHz / 80,000 = 4000 Hz, and K f_osc C(8) = 4895.34 Hz: code 6 (C 0.988) predicts 4954.80 Hz,
+    # 60 Hz under, code 5 (C 0.940) 5207.81 Hz, 193 Hz over
+    (80000, 6, 4954.802),
+])
+def test_code_in_the_5k_band_at_20_mhz(count, code, predicted_hz):
+    found = trim.code_for_count(count, 20e6, IDEAL_K, ideal_capacitances(), band="5k", width=18)
+    assert found["code"] == code
+    assert found["f_osc_hz"] == near(16 * 20e6 / count, 1e-12)
+    assert found["predicted_hz"] == near(predicted_hz, 1e-6)
+
+
+def test_5k_band_count_in_the_20k_band_gives_no_code():
+    # 80,000 at 20 MHz is 4 kHz, far under the 20 kHz band's window
+    with pytest.raises(trim.TrimError, match="outside 10 to 26 kHz"):
+        trim.code_for_count(80000, 20e6, IDEAL_K, ideal_capacitances(), band="20k")
+
+
+def test_20k_band_keeps_its_codes():
+    # 16 MHz / 1000 = 16 kHz, and K f_osc C(8) = 19581.2 Hz: code 6 predicts 19819.2 Hz against 20060.2 Hz,
+    # code 5 20831.3 Hz
+    found = trim.code_for_count(1000, 1e6, IDEAL_K, ideal_capacitances())
+    assert (found["code"], found["predicted_hz"]) == (6, near(19819.21, 1e-6))
+    assert trim.code_for_count(1000, 1e6, IDEAL_K, ideal_capacitances(), band="20k", width=16) == found
+
+
+@pytest.mark.parametrize("count, clock_hz, band, f_osc", [
+    (6400, 1e6, "5k", 2.5e3), (1600, 0.25e6, "5k", 2.5e3), (3200, 1.3e6, "5k", 6.5e3),
+    (1600, 1e6, "20k", 10e3), (1000, 1.625e6, "20k", 26e3)])
+def test_band_window_edges_are_inside(count, clock_hz, band, f_osc):
+    assert trim.oscillation_frequency(count, clock_hz, band=band) == near(f_osc, 1e-12)
+
+
+@pytest.mark.parametrize("count, clock_hz, band", [
+    # 2.4 kHz and 2.4996 kHz in the 5 kHz band, 6.502 kHz above it
+    (1600, 0.24e6, "5k"), (6401, 1e6, "5k"), (3199, 1.3e6, "5k"),
+    # 9.9 kHz in the 20 kHz band, and 16 kHz in the 5 kHz band
+    (1600, 0.99e6, "20k"), (1000, 1e6, "5k")])
+def test_counts_outside_the_band_give_no_code(count, clock_hz, band):
+    with pytest.raises(trim.TrimError, match="outside"):
+        trim.oscillation_frequency(count, clock_hz, band=band)
+
+
+@pytest.mark.parametrize("band", ["5kHz", "20K", "", None, 5000, 20e3, True])
+def test_garbled_band_fails(band):
+    with pytest.raises(trim.TrimError):
+        trim.oscillation_frequency(1000, 1e6, band=band)
+    with pytest.raises(trim.TrimError):
+        trim.code_for_count(1000, 1e6, IDEAL_K, ideal_capacitances(), band=band)
+
+
+@pytest.mark.parametrize("width", [0, -18, 65, 18.0, True, "18", None])
+def test_garbled_width_fails(width):
+    with pytest.raises(trim.TrimError):
+        trim.oscillation_frequency(1000, 1e6, width=width)
+
+
+def test_width_matches_the_counter():
+    text = (trim.ROOT / "rtl/osc_counter.sv").read_text()
+    assert "output logic [17:0] count," in text
+    assert "parameter int unsigned TIMEOUT = 262143" in text
+    assert trim.COUNT_BITS == 18
+    assert common.COUNT_BITS == trim.COUNT_BITS
+
+
+# calibration of each band
+
+def with_band_5k(small_procedure, tmp_path, monkeypatch, band_5k):
+    path = tmp_path / "calibration.json"
+    path.write_text(json.dumps(small_procedure | {"band_5k": band_5k}))
+    monkeypatch.setattr(trim, "CALIBRATION", path)
+
+
+def test_the_design_has_no_5k_calibration_yet(monkeypatch, tmp_path):
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(trim.TrimError, match="5 kHz band"):
+        trim.calibration("5k")
+    with pytest.raises(trim.TrimError, match="5 kHz band"):
+        trim.code_from_count(80000, 20e6, band="5k")
+    assert trim.calibration("20k") == trim.calibration()
+
+
+@pytest.mark.parametrize("band_5k", [None, {}, {"k": 1.2}, {"parasitic_farad": 1e-13}, 1.2, "1.2"])
+def test_5k_band_without_its_own_calibration_gives_no_code(small_procedure, tmp_path, monkeypatch, band_5k):
+    with_band_5k(small_procedure, tmp_path, monkeypatch, band_5k)
+    with pytest.raises(trim.TrimError):
+        trim.code_from_count(4000, 1e6, band="5k")
+    assert trim.code_from_count(1000, 1e6)["code"] == 7
+
+
+def test_5k_band_reads_its_own_calibration(small_procedure, tmp_path, monkeypatch):
+    # 16 MHz / 4000 = 4 kHz is a quarter of the 20 kHz band's 16 kHz, so with the same K and parasitic
+    # it gives the same code (7) against a quarter of the target
+    with_band_5k(small_procedure, tmp_path, monkeypatch, {"k": 1.2, "parasitic_farad": 1e-13})
+    found = trim.code_from_count(4000, 1e6, band="5k")
+    assert (found["code"], found["predicted_hz"]) == (7, near(trim.code_from_count(1000, 1e6)["predicted_hz"] / 4, 1e-12))
+    # the 5 kHz band's K 4 % higher moves it to code 8, and leaves the 20 kHz band where it was
+    with_band_5k(small_procedure, tmp_path, monkeypatch, {"k": 1.2 * 1.04, "parasitic_farad": 1e-13})
+    assert trim.code_from_count(4000, 1e6, band="5k")["code"] == 8
+    assert trim.code_from_count(1000, 1e6)["code"] == 7
+
+
+@pytest.mark.parametrize("band_5k", [{"k": math.nan, "parasitic_farad": 1e-13}, {"k": -1.2, "parasitic_farad": 1e-13},
+                                     {"k": 1.2, "parasitic_farad": -1e-13}, {"k": "1.2", "parasitic_farad": 1e-13}])
+def test_garbled_5k_calibration_gives_no_code(small_procedure, tmp_path, monkeypatch, band_5k):
+    with_band_5k(small_procedure, tmp_path, monkeypatch, band_5k)
+    with pytest.raises(trim.TrimError):
+        trim.code_from_count(4000, 1e6, band="5k")
+
+
+def test_unreadable_calibration_fails(small_procedure, tmp_path, monkeypatch):
+    path = tmp_path / "calibration.json"
+    monkeypatch.setattr(trim, "CALIBRATION", path)
+    for text in ("{", "[1.2, 1e-13]"):
+        path.write_text(text)
+        with pytest.raises(trim.TrimError):
+            trim.code_from_count(1000, 1e6)
+
+
+# ratio of the two bands' counts
+
+WINDOW = (3.8, 4.1)
+
+
+def test_ratio_of_the_bands():
+    assert trim.band_ratio(3940, 1000, WINDOW) == near(3.94, 1e-12)
+    assert trim.band_ratio(78800, 20000, WINDOW, width=18) == near(3.94, 1e-12)
+
+
+def test_ratio_with_the_counts_swapped_is_rejected():
+    with pytest.raises(trim.RatioError) as rejected:
+        trim.band_ratio(1000, 3940, WINDOW)
+    assert rejected.value.ratio == near(1000 / 3940, 1e-12)
+
+
+@pytest.mark.parametrize("count_5k, ratio", [(3800, 3.8), (3801, 3.801), (4099, 4.099), (4100, 4.1)])
+def test_ratio_just_inside_the_window(count_5k, ratio):
+    assert trim.band_ratio(count_5k, 1000, WINDOW) == near(ratio, 1e-12)
+
+
+@pytest.mark.parametrize("count_5k, ratio", [(3799, 3.799), (4101, 4.101), (2000, 2.0), (7880, 7.88), (1000, 1.0)])
+def test_ratio_just_outside_the_window_is_rejected(count_5k, ratio):
+    with pytest.raises(trim.RatioError, match="rejected") as rejected:
+        trim.band_ratio(count_5k, 1000, WINDOW)
+    assert rejected.value.ratio == near(ratio, 1e-12)
+
+
+@pytest.mark.parametrize("count_5k, count_20k", [
+    (None, 1000), (3940, None), ("3940", 1000), (3940, "1000"), (-3940, 1000), (3940, -1000), (0, 1000),
+    (3940, 0), (math.nan, 1000), (3940, math.nan), (3940.0, 1000), (True, 1000),
+    # a timed-out count at 18 bits in either place
+    (262143, 66500), (3940, 262143)])
+def test_ratio_of_garbled_counts_fails(count_5k, count_20k):
+    with pytest.raises(trim.TrimError) as failed:
+        trim.band_ratio(count_5k, count_20k, WINDOW)
+    assert not isinstance(failed.value, trim.RatioError)
+
+
+def test_ratio_at_16_bits_refuses_its_timeout():
+    assert trim.band_ratio(65534, 16700, (3.8, 4.1), width=18) == near(65534 / 16700, 1e-12)
+    with pytest.raises(trim.TrimError, match="timed out"):
+        trim.band_ratio(65535, 16700, (3.8, 4.1), width=16)
+
+
+@pytest.mark.parametrize("window", [None, 3.94, (3.8,), (3.8, 4.0, 4.1), (4.1, 3.8), (3.9, 3.9), (math.nan, 4.1),
+                                    (3.8, math.inf), ("3.8", 4.1), (-3.8, 4.1), (0.0, 4.1), "ab"])
+def test_garbled_ratio_window_fails(window):
+    with pytest.raises(trim.TrimError):
+        trim.band_ratio(3940, 1000, window)
+
+
+# command line
+
+def test_command_line(small_procedure, capsys):
+    assert trim.main(["1000", "--clock", "1e6"]) == 0
+    assert capsys.readouterr().out.split("\n")[0] == "code = 7"
+    assert trim.main(["2000", "--clock", "2e6", "--band", "20k", "--width", "18"]) == 0
+    assert capsys.readouterr().out.split("\n")[0] == "code = 7"
+
+
+def test_command_line_refuses_the_5k_band_without_its_calibration(small_procedure, capsys):
+    assert trim.main(["80000", "--clock", "20e6", "--band", "5k"]) == 1
+    printed = capsys.readouterr()
+    assert printed.out == ""
+    assert "5 kHz band" in printed.err
+
+
+def test_command_line_prints_the_ratio(small_procedure, capsys):
+    assert trim.main(["1000", "--clock", "1e6", "--count-5k", "3940", "--window", "3.8", "4.1"]) == 0
+    assert capsys.readouterr().out.split("\n")[:2] == ["ratio = 3.9400", "code = 7"]
+    assert trim.main(["1000", "--clock", "1e6", "--count-5k", "1000", "--window", "3.8", "4.1"]) == 1
+    printed = capsys.readouterr()
+    assert printed.out == "ratio = 1.0000\n"
+    assert "rejected" in printed.err
+
+
+def test_command_line_refuses_a_timeout(small_procedure, capsys):
+    assert trim.main(["65535", "--clock", "65535e3", "--width", "16"]) == 1
+    assert "timed out" in capsys.readouterr().err
