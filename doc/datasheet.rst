@@ -215,8 +215,8 @@ The procedure returns no code and raises an error in three cases:
    * - count of 0
      - the counter saw no oscillation edge
      - reject the die
-   * - count of 16'hFFFF
-     - the counter's timeout (65,535 clock cycles) ended the measurement before 24 edges
+   * - count of 262,143 (all ones at the counter's 18 bits)
+     - the counter's timeout (262,143 clock cycles) ended the measurement before 24 edges
      - reject the die
    * - f_osc outside 10 to 26 kHz
      - the oscillation is outside the range that the trim can correct
@@ -225,7 +225,7 @@ The procedure returns no code and raises an error in three cases:
 At a 1 MHz tester clock the typical count is 1014 (f_osc 15.78 kHz), which picks code 6. The count
 error, the difference between the edge that the count predicts and the trimmed edge, is listed under
 Electrical characteristics. At a 20 MHz clock the count is twenty times larger and the timeout
-(3.3 ms) still exceeds the slowest accepted measurement.
+(13.1 ms) still exceeds the slowest accepted measurement.
 
 .. figure:: selftest.png
 
