@@ -288,7 +288,7 @@ estimated wire loads between the integrators (16 fF a side on V2, 24 fF on V3 an
      - 30,402 um2
 
 The counter is placed and routed by the stock OpenROAD flow on sky130_fd_sc_hd
-(``make flow``): 324 cells, 43 of them flip-flops, on a die of 75.84 by 75.84 um, with its timing and
+(``make flow``): 333 cells, taps included, on a die of 6,355 um2, with its timing and
 violations listed under Electrical characteristics (doc/counter.rst has the detail).
 
 .. figure:: integrators_layout.png

@@ -8,7 +8,9 @@ came from a second review of the plan and the specification, checked here by the
 that shows them. Cases V1 to V9 came from the review of the first cut, which ran its benches under
 fixed-seed mismatch and mutated its measurement code. Cases W1 to W13 came from the review of the
 built specification, which ran its benches at corners, crossings, loads and mismatch seeds that it
-had not run; the figures in their rows name the run that made them.
+had not run; the figures in their rows name the run that made them. Cases X1 to X5 came from the
+review of the second band's plan; of the second band only the counter and the procedure (X4) are
+built, and the rest stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -60,8 +62,8 @@ had not run; the figures in their rows name the run that made them.
    * - R6
      - The counter waits for ever with no edges, and a timeout becomes a code.
      - medium
-     - A timeout counter ends in done with 16'hFFFF. The procedure raises an error for a count of 0
-       or 16'hFFFF or an f_osc outside 10 to 26 kHz.
+     - A timeout counter ends in done with all ones (16'hFFFF then, 18 bits since case X4). The
+       procedure raises an error for a count of 0 or all ones or an f_osc outside its band's range.
      - Known-answer tests of the procedure. Bench counter drives osc stuck low, stuck high, stopping
        after 5 periods and chattering in the skip, at 1 and 20 MHz (row logic_bench).
    * - R7
@@ -280,3 +282,35 @@ had not run; the figures in their rows name the run that made them.
      - signoff/integ1.toml and signoff/integ3.toml (DRC, LVS, extraction, their locked phase rows at
        three corners), the planted fault integ1_dummy_tie (fails LVS), and every row of
        signoff/filter.toml on the three extractions.
+   * - X1
+     - A bank of three times the array is not three times the node, so the 5 kHz band's C3 falls 14 to
+       27 % short.
+     - high
+     - Not in the design yet. Banks of three times the whole node were drawn and fitted to their
+       extractions (3.992 to 4.008 at tt), but with them every self-test of the filter ran about 1.9
+       times longer (doc/failures.rst, "Second band's banks not landed").
+     - signoff/pending, band_5k_banks.
+   * - X2
+     - The 5 kHz self-test starts in 1.7 to 2.6 ms with an unscaled loop.
+     - high
+     - Not in the design yet (three more negres, loss strings and kicks in the 5 kHz band).
+     - signoff/pending, band_5k_selftest.
+   * - X3
+     - The 5 kHz band's benches at a 1 MHz clock overrun CI.
+     - medium
+     - Not in the design yet; the banks' own cost is the reason they are not.
+     - signoff/pending, band_5k_rows.
+   * - X4
+     - A 16-bit count reads valid 5 kHz counts at 20 MHz as timeouts.
+     - medium
+     - Count and timeout of 18 bits. The procedure takes the band and the counter's width, its timeout
+       is all ones at that width, and the 5 kHz band is refused until it has its own calibration.
+     - tb/counter_tb.sv (both bands' slowest, nominal and fastest f_osc at 0.25, 1 and 20 MHz, a count
+       of exactly 65,535), the reset test and the flow rows, and tests/test_trim.py (65,535 and 80,000
+       give codes 10 and 6 in the 5 kHz band at 20 MHz with a given K, 262,143 is a timeout).
+   * - X5
+     - One band's self-test leaves the other band's banks untested.
+     - medium
+     - The procedure's ratio check (ladder/trim.py, band_ratio) is built and tested; the production
+       test in both bands and its planted fault wait for the banks.
+     - tests/test_trim.py; signoff/pending, bank_bits_swapped.

@@ -313,3 +313,19 @@ all three integrators extracted). ``make calibrate`` then refitted K from 1.1450
 parasitic from 177 to 178 fF. Over five fixed-seed samples at each crossing (``make crossings-mismatch``) M was 1.60
 to 2.03, at ff, 85 C, 1.62 V 1.615 to 1.709, and every trimmed sample started its oscillation and
 counted within 0.79 % of its edge.
+
+Second band's banks not landed
+------------------------------
+
+The 5 kHz band's banks were drawn in all three integrators (DRC and LVS clean, their phase rows met,
+C(5 kHz)/C(20 kHz) of 3.992 to 4.008 at every code at tt on the extractions), and the band's trimmed
+response met its scaled mask at tt, ss_cold and ff_hot and eight mismatch samples (edge 4.89 to
+5.13 kHz). With them every self-test of the filter ran about 1.9 times longer: 193 s a run against
+103 s in the last CI run, and the run of ``.ci/run`` passed 30 minutes before its specification check
+ended. A transmission gate on each bank unit had first doubled the simulated transistors (528 to
+1,170); one switch set for each group of units brought that down, and KLU for the transients saved a
+quarter, but the self-test at tt alone still took 155 s against 116 s with the bank switches taken
+out of the netlist. An nfet alone does not serve as the bank switch (36 kohm um at 0.81 V and
+25 Mohm um at 1.01 V at ss_cold), so each plate needs the transmission gate. The banks are therefore
+not in the design yet, and the band stands in signoff/pending. The growth bench's damper also failed
+to hold the 5 kHz band's fourfold loop quiet before its record, so M had no value in that band.

@@ -28,10 +28,10 @@ three integrating capacitors.
 ## Results
 
 The figures below are from one `signoff run` of each configuration (signoff 1.6c, 2026-12-25), as
-`make check` ran them in `.ci/run` on a clean clone with an empty HOME, which ended in SIGNOFF PASS for
-all four: signoff/filter.toml (lock, spec 38 of 38, faults 4 of 4) and signoff/integ1.toml,
-integ2.toml and integ3.toml (lock, DRC, LVS, extraction, their phase row, and for integ1 and integ2
-their planted layout fault). The whole of `.ci/run` took 1496 s (24 min 56 s) on 8 cores. Every analog
+`make check` ran them in `.ci/run` on a clean clone with an empty HOME (the design with the 18-bit
+counter), which ended in SIGNOFF PASS for all four: signoff/filter.toml (lock, spec 38 of 38, faults
+4 of 4) and signoff/integ1.toml, integ2.toml and integ3.toml (lock, DRC, LVS, extraction, their phase row, and for integ1 and integ2
+their planted layout fault). The whole of `.ci/run` took 1554 s (25 min 54 s) on 8 cores. Every analog
 bench of the filter simulated the three integrators as extracted from their layouts, with every other
 block as transistors from its schematic (the top level with estimated wire loads between the
 integrators); signoff's table labels these rows "on the schematic" because the top level and the
@@ -40,7 +40,8 @@ mismatch samples is taken after its own self-test trim. HD3 is taken at typical 
 rejection over ten fixed-seed mismatch samples at typical. The model rows compare the model, fed from
 block simulations at the same corner, with the transistors' trimmed response. The counter's rows come
 from its Icarus benches and the routed layout of the stock OpenROAD flow. The project's own rows follow
-the specification's. signoff/pending is empty.
+the specification's. signoff/pending lists the second band's banks, test mode, rows and planted
+fault, which are not built (of that band only the counter and the procedure are).
 
 | Row | Limit | Worst | Where | Range |
 |---|---|---|---|---|
@@ -55,9 +56,9 @@ the specification's. signoff/pending is empty.
 | supply ripple to differential output at 1 kHz | at least 40 dB | 72.391 dB | tt sample 2 | 72.391 to 85.155 dB |
 | supply ripple to differential output at 100 kHz | at least 40 dB | 56.522 dB | tt sample 8 | 56.522 to 64.203 dB |
 | supply ripple at 100 kHz, stretch | at least 50 dB | 56.522 dB | tt sample 8 | 56.522 to 64.203 dB |
-| test-mode oscillation start after enable | at most 2 ms | 0.35946 ms | ss_cold | 0.26494 to 0.35946 ms |
+| test-mode oscillation start after enable | at most 2 ms | 0.35942 ms | ss_cold | 0.26499 to 0.35942 ms |
 | count-predicted against simulated trimmed -1 dB frequency | at most 3 % | 0.56469 % | ss_cold | 0.096246 to 0.56469 % |
-| test-mode oscillation start after enable, every mismatch sample | at most 2 ms | 0.39208 ms | ss_cold sample 4 | 0.24242 to 0.39208 ms |
+| test-mode oscillation start after enable, every mismatch sample | at most 2 ms | 0.39208 ms | ss_cold sample 4 | 0.24239 to 0.39208 ms |
 | count-predicted against simulated trimmed -1 dB frequency, every mismatch sample | at most 3 % | 1.1709 % | ss_cold sample 1 | 0.01862 to 1.1709 % |
 | trimmed -1 dB frequency, every mismatch sample | at least 19, at most 21 kHz | 20.712 kHz | ss_cold sample 1 | 19.598 to 20.712 kHz |
 | supply current, test mode off | at most 20 uA | 7.4791 uA | tt | 7.4791 uA |
@@ -67,8 +68,8 @@ the specification's. signoff/pending is empty.
 | failures of the counter's self-checking bench | at most 0 | 0 | tt | 0 |
 | outputs unknown after reset in Icarus | at most 0 | 0 | tt | 0 |
 | routing violations of the counter's layout | at most 0 | 0 | tt | 0 |
-| setup slack at the slow corner with 5 % derate | at least 0 ns | 4.388 ns | tt | 4.388 ns |
-| hold slack at the fast corner with 5 % derate | at least 0 ns | 0.1522 ns | tt | 0.1522 ns |
+| setup slack at the slow corner with 5 % derate | at least 0 ns | 4.382 ns | tt | 4.382 ns |
+| hold slack at the fast corner with 5 % derate | at least 0 ns | 0.086 ns | tt | 0.086 ns |
 | negative-conductance ratio M of the self-test loop, from its growth | at least 1.5 | 1.7884 | ss_cold | 1.7884 to 1.8693 |
 | negative-conductance ratio M of the self-test loop, from its growth, every mismatch sample | at least 1.5 | 1.6906 | ss_cold sample 3 | 1.6906 to 1.9037 |
 | count moved by 60 mV DC and 10 mV at 16 kHz on the input during the self-test | at most 1 % | 0.12255 % | ff_hot | 0 to 0.12255 % |
