@@ -324,8 +324,9 @@ response met its scaled mask at tt, ss_cold and ff_hot and eight mismatch sample
 103 s in the last CI run, and the run of ``.ci/run`` passed 30 minutes before its specification check
 ended. A transmission gate on each bank unit had first doubled the simulated transistors (528 to
 1,170); one switch set for each group of units brought that down, and KLU for the transients saved a
-quarter, but the self-test at tt alone still took 155 s against 116 s with the bank switches taken
-out of the netlist. An nfet alone does not serve as the bank switch (36 kohm um at 0.81 V and
+quarter, but the self-test at tt, run alone, still took 155 s with KLU, against 116 s with the bank
+switches taken out of that netlist and 78 s (KLU) or 114 s (the default solver) for the design without
+banks, all with the same count within 6 cycles. An nfet alone does not serve as the bank switch (36 kohm um at 0.81 V and
 25 Mohm um at 1.01 V at ss_cold), so each plate needs the transmission gate. The banks are therefore
 not in the design yet, and the band stands in signoff/pending. The growth bench's damper also failed
 to hold the 5 kHz band's fourfold loop quiet before its record, so M had no value in that band.
