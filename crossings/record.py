@@ -96,6 +96,24 @@ def run(bench, corner, options=(), config=CONFIG, out=None):
     return result
 
 
+def design_measured():
+    """The sentence that names the design a record measures: the checkout's commit, and whether the design's
+    folders held changes not yet committed when the runs started."""
+    head = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    changed = subprocess.run(["git", "status", "--porcelain", "--", "spice", "benches", "ladder", "layout", "rtl"],
+                             cwd=ROOT, capture_output=True, text=True)
+    if head.returncode or changed.returncode:
+        raise SystemExit(f"record: the checkout's commit can't be read: {(head.stderr + changed.stderr).strip()}")
+    uncommitted = " with changes not yet committed in spice/, benches/, ladder/, layout/ or rtl/" if changed.stdout.strip() else ""
+    return f"The runs measured the design of commit {head.stdout.strip()}{uncommitted}."
+
+
+def with_design(page, design):
+    """The page with the design sentence as its own paragraph after the title (or the generated-file comment)."""
+    first_blank = page.index("", 1)
+    return page[:first_blank + 1] + [design, ""] + page[first_blank + 1:]
+
+
 def table(title, columns, rows):
     text = [f".. list-table:: {title}", "   :header-rows: 1", ""]
     for row in [columns] + rows:
@@ -113,6 +131,7 @@ def record_crossings():
     benches = BENCHES
     places = crossings()
     started = datetime.datetime.now(datetime.timezone.utc)
+    design = design_measured()
     results = {}
     for bench in benches:
         for corner, _ in places:
@@ -141,7 +160,7 @@ def record_crossings():
                                    for corner in names] for name in figures]
         rows.append(["status"] + [status(results[bench, corner]) for corner in names])
         page += [table(bench, ["Figure"] + names, rows), ""]
-    (ROOT / "doc/crossings.rst").write_text("\n".join(page))
+    (ROOT / "doc/crossings.rst").write_text("\n".join(with_design(page, design)))
     # a row that signoff judges missed is recorded on the page; a run with no figures is a failure
     return 1 if any(not result["figures"] for result in results.values()) else 0
 
@@ -149,6 +168,7 @@ def record_crossings():
 def record_peak():
     corner = "ss_cold"
     started = datetime.datetime.now(datetime.timezone.utc)
+    design = design_measured()
     result = run("peak", corner, ["--schematic"])
     print(f"peak {corner}: {status(result)}", flush=True)
     figures = {name: values[-1] for name, values in result["figures"].items()}
@@ -181,7 +201,7 @@ def record_peak():
              f"The least is {figures.get('saturation_margin_mv', '-')} mV"
              + (f", {least.removeprefix('least saturation margin ')}." if least else "."), "",
              table("saturation margins", ["Device", "Least vds - vdsat (mV)"], margins)]
-    (ROOT / "doc/peak.rst").write_text("\n".join(page))
+    (ROOT / "doc/peak.rst").write_text("\n".join(with_design(page, design)))
     return 0 if figures and not result["code"] else 1
 
 
@@ -215,6 +235,7 @@ def celsius(folder):
 
 def record_drift():
     started = datetime.datetime.now(datetime.timezone.utc)
+    design = design_measured()
     record = {"model": {}, "transistors": {}, "codes": {}, "commands": []}
     rows, failed = [], False
     for corner in DRIFT_CORNERS:
@@ -275,7 +296,7 @@ def record_drift():
     page += ["", *extremes]
     if failed:
         page += ["", "Some runs failed; the tables hold only those that gave figures."]
-    (ROOT / "doc/drift.rst").write_text("\n".join(page) + "\n")
+    (ROOT / "doc/drift.rst").write_text("\n".join(with_design(page, design)) + "\n")
     return 1 if failed else 0
 
 
@@ -389,6 +410,7 @@ def record_range():
     """The trimmed bench with lighter and heavier loads at three corners, and HD3 against the input level
     at the crossing where the cascodes' margins are least."""
     started = datetime.datetime.now(datetime.timezone.utc)
+    design = design_measured()
     rules = limits()
     loaded = sweep("trimmed", ",".join(RANGE_CORNERS), ["--samples", "0", "--at", f"cload={','.join(RANGE_LOADS)}"],
                    "signoff/filter.toml", "build/signoff/range_load", 6)
@@ -446,7 +468,7 @@ def record_range():
                     "least that.")
     else:
         page.append(f"HD3 stays at most {limit:g} dBc up to {largest:g} mVpp, and exceeds it at {first_miss:g} mVpp.")
-    (ROOT / "doc/range.rst").write_text("\n".join(page) + "\n")
+    (ROOT / "doc/range.rst").write_text("\n".join(with_design(page, design)) + "\n")
     if failed:
         print("range: a run failed", file=sys.stderr)
     return 1 if failed else 0
@@ -468,6 +490,7 @@ def record_mismatch():
     """The count error, the trimmed edge and the output offset over mismatch samples on the transistors,
     the edge at a fixed code over the same samples, and the model's sigmas at the same corner."""
     started = datetime.datetime.now(datetime.timezone.utc)
+    design = design_measured()
     corner = "tt"
     modelled = sweep("model", corner, ["--samples", "0"], "signoff/filter.toml", "build/signoff/mismatch_model", 1)
     drawn = sweep("trimmed", corner, ["--samples", str(MISMATCH_SAMPLES), "--seed", str(MISMATCH_SEED)],
@@ -532,7 +555,7 @@ def record_mismatch():
             "standard error), so the agreement is a check of the model's sources at that resolution, not a proof",
             "that it holds every one. The trimmed edge's spread holds the count error and the code's steps as",
             "well, which the model does not predict as one figure.", ""]
-    (ROOT / "doc/mismatch.rst").write_text("\n".join(page))
+    (ROOT / "doc/mismatch.rst").write_text("\n".join(with_design(page, design)))
     (ROOT / "build/drift").mkdir(parents=True, exist_ok=True)
     record = {"samples": {name: {"seed": sample_seed(name), "code": int(run["code"]), "f1db_khz": run["f1db_khz"],
                                  "count_error_pct": error, "offset_mv": run["offset_mv"]}
@@ -576,6 +599,7 @@ def record_crossings_mismatch(jobs):
     places = crossings()
     names = [corner for corner, _ in places]
     started = datetime.datetime.now(datetime.timezone.utc)
+    design = design_measured()
     results, failed = {}, False
     for bench in CROSSING_BENCHES:
         out = f"build/signoff/crossings_mismatch.{bench}"
@@ -644,7 +668,7 @@ def record_crossings_mismatch(jobs):
                     for name in figures]
             page += [table(f"{bench} at {corner}", ["Figure", "nominal"] + [f"sample {k}" for k in
                                                                            range(1, CROSSING_SAMPLES + 1)], rows), ""]
-    (ROOT / "doc/crossings_mismatch.rst").write_text("\n".join(page))
+    (ROOT / "doc/crossings_mismatch.rst").write_text("\n".join(with_design(page, design)))
     return 1 if failed else 0
 
 
