@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ladder import spice, wiring
+from ladder import spice, trim, wiring
 
 ROOT = spice.ROOT
 LEVELS = ["spice/orchard_ladder.spice"]
@@ -17,7 +17,7 @@ LEVELS = ["spice/orchard_ladder.spice"]
 DRAWN = {"integ1": {"gm_unit", "cmfb", "cap_c1"}, "integ2": {"gm_unit", "cmfb", "cap_c2"},
          "integ3": {"gm_unit", "cmfb", "cap_c3"}}
 COUNTER = ROOT / "build/rtl/osc_counter_cosim.vvp"
-COUNT_BITS = 18
+COUNT_BITS = trim.COUNT_BITS
 CLOCK_HZ = 1e6
 ENABLE_S = 60e-6
 TEST_STOP_S = 4e-3

@@ -22,8 +22,8 @@ TARGET_HZ = 2 * prototype.EDGE_HZ / (2 + DRIFT_COLD + DRIFT_HOT)
 BAND_20K, BAND_5K = "20k", "5k"
 BAND_EDGE_HZ = {BAND_20K: prototype.EDGE_HZ, BAND_5K: prototype.EDGE_HZ / 4}
 BAND_WINDOW_HZ = {BAND_20K: (10e3, 26e3), BAND_5K: (2.5e3, 6.5e3)}
-# The 5 kHz band aims at a quarter of the 20 kHz target. Its drift is taken as the 20 kHz band's until it is
-# simulated, because its banks are the same MIM capacitors.
+# The 5 kHz band aims at a quarter of the 20 kHz target. Its drift is taken as the 20 kHz band's until the band is
+# built and its drift simulated, because its banks would be the same MIM capacitors.
 BAND_TARGET_HZ = {band: TARGET_HZ * edge / prototype.EDGE_HZ for band, edge in BAND_EDGE_HZ.items()}
 # the 5 kHz band's own k and parasitic_farad in calibration.json
 BAND_5K_KEY = "band_5k"
