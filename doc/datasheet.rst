@@ -115,7 +115,7 @@ Operating conditions
    * - Input, differential, for HD3 of at most -36 dBc
      -
      - 200
-     - 800
+     -
      - mVpp
    * - Input common mode
      -
@@ -152,11 +152,11 @@ From ``make range`` (doc/range.rst, transistors, the three integrators extracted
 2.5 pF on each output the trimmed response met the mask (passband, stopband and edge rows) at tt,
 ss_cold and ff_hot. The edge moves with the load, from 19.968 kHz at 1.5 pF to 19.771 kHz at 2.5 pF at
 tt, and the gain at 120 kHz from -40.6 to -41.7 dB. Loads outside 1.5 to 2.5 pF were not run. At ss,
-85 C, 1.62 V with res and cap high, where the cascodes' margins are least, HD3 at 2 kHz was -67.6 dBc
-at 200 mVpp differential, -45.3 dBc at 600 mVpp and -36.5 dBc at 800 mVpp, and -28.1 dBc at
-1000 mVpp, so the input range for HD3 of at most -36 dBc is 800 mVpp differential. Over the 30
-fixed-seed mismatch samples of ``make mismatch`` at tt, the differential output offset had a sigma of
-8.85 mV and ranged from -19.7 to +15.4 mV; the nominal netlist has none.
+85 C, 1.62 V with res and cap high, HD3 at 2 kHz was -67.6 dBc at 200 mVpp differential, -45.3 dBc
+at 600 mVpp and -36.5 dBc at 800 mVpp, and -28.1 dBc at 1000 mVpp. This corner is not the worst for
+distortion: an 800 mVpp input fails -36 dBc at tt and at -40 C, so no input range beyond 200 mVpp is
+given. Over the 30 fixed-seed mismatch samples of ``make mismatch`` at tt, the differential output
+offset had a sigma of 8.85 mV and ranged from -19.7 to +15.4 mV; the nominal netlist has none.
 
 .. figure:: response.png
 

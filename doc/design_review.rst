@@ -6,7 +6,7 @@ fault that a failing case showed, with its severity, the fix or the reason for n
 run of this project that covers it now. Cases R1 to R9 came from the first review. Cases S1 to S3
 came from a second review of the plan and the specification, checked here by the shortest simulation
 that shows them. Cases V1 to V9 came from the review of the first cut, which ran its benches under
-fixed-seed mismatch and mutated its measurement code. Cases W1 to W13 came from the review of the
+fixed-seed mismatch and mutated its measurement code. Cases W1 to W14 came from the review of the
 built specification, which ran its benches at corners, crossings, loads and mismatch seeds that it
 had not run; the figures in their rows name the run that made them. Cases X1 to X5 came from the
 review of the second band's plan; of the second band only the counter and the procedure (X4) are
@@ -282,6 +282,12 @@ built, and the rest stands in signoff/pending.
      - signoff/integ1.toml and signoff/integ3.toml (DRC, LVS, extraction, their locked phase rows at
        three corners), the planted fault integ1_dummy_tie (fails LVS), and every row of
        signoff/filter.toml on the three extractions.
+   * - W14
+     - The 800 mVpp input range was run at ss, 85 C alone, not the worst corner for distortion.
+     - medium
+     - Withdrawn; 200 mVpp only.
+     - ``signoff sim signoff/filter.toml hd3 --corner tt --at mvpp=800``, integrators extracted:
+       -33.1 dBc at code 6.
    * - X1
      - A bank of three times the array is not three times the node, so the 5 kHz band's C3 falls 14 to
        27 % short.
