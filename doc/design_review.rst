@@ -283,11 +283,11 @@ built, and the rest stands in signoff/pending.
        three corners), the planted fault integ1_dummy_tie (fails LVS), and every row of
        signoff/filter.toml on the three extractions.
    * - W14
-     - The 800 mVpp input range was run at ss, 85 C alone, not the worst corner for distortion.
+     - The 800 mVpp input range was run at ss, 85 C alone, not the worst for distortion.
      - medium
      - Withdrawn; 200 mVpp only.
-     - ``signoff sim signoff/filter.toml hd3 --corner tt --at mvpp=800``, integrators extracted:
-       -33.1 dBc at code 6.
+     - Bench hd3, 800 mVpp, integrators extracted: -33.1 dBc at tt, -28.1 dBc at ss_cold (a run
+       each).
    * - X1
      - A bank of three times the array is not three times the node, so the 5 kHz band's C3 falls 14 to
        27 % short.

@@ -113,8 +113,7 @@ each wrote a generated page in doc/:
 - `make range` (doc/range.rst): with 1.5, 2 and 2.5 pF on each output the trimmed response met the
   mask at tt, ss_cold and ff_hot (loads outside that range were not run). At ss, 85 C, 1.62 V with
   res and cap high, HD3 stayed at most -36 dBc up to 800 mVpp differential (-36.5 dBc) and reached
-  -28.1 dBc at 1000 mVpp; 800 mVpp fails -36 dBc at tt and at -40 C, so no input range beyond the
-  specification's 200 mVpp is given.
+  -28.1 dBc at 1000 mVpp; 800 mVpp fails -36 dBc at tt and at -40 C.
 - `make drift` (doc/drift.rst): after one trim at 27 C the edge moved +2.5 to +2.7 % at -40 C and
   -3.1 to -3.3 % at 85 C at the three process corners, on the model and the transistors alike. The
   procedure aims the trim at 20.060 kHz so that the model's drift at tt spans 20 kHz equally. The
